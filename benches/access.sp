@@ -1,0 +1,172 @@
+hembi read access on the macro, logic inputs from sources
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/cell.spice
+.include ../netlist/refcell.spice
+.include ../netlist/sa.spice
+.include ../netlist/pre.spice
+.include ../netlist/bodydrv.spice
+.include ../netlist/wdrv.spice
+.include ../netlist/wldrv.spice
+.include ../netlist/timing.spice
+.include ../netlist/bias.spice
+.include ../netlist/dout.spice
+.include ../netlist/column.spice
+.include ../netlist/macro.spice
+.param vdd=1.8
+.param start=600n period=50n edge=0.2n
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vss vss 0 0
+
+* CLOCK AND REGISTERED LOGIC
+* The sources stand in for the sequencer's flip-flops, which change 0.5 ns after the clock edge.
+vclk clk_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+rclk clk_src clk 200
+vref ref_src 0 pwl(0 0 20n 0 {20n+edge} {vdd})
+rref ref_src ref_en 1k
+vact act_src 0 pwl(0 0 {start+0.5n} 0 {start+0.5n+edge} {vdd})
+ract act_src act 1k
+vwr wr_src 0 pwl(0 0 {start+0.5n} 0 {start+0.5n+edge} {vdd} {start+100.5n} {vdd} {start+100.5n+edge} 0)
+rwr wr_src wr 1k
+vburst burst 0 0
+vrow5 row5_src 0 pulse(0 {vdd} {start+0.5n} {edge} {edge} {period-edge} {2*period})
+vrow6 row6_src 0 pulse(0 {vdd} {start+period+0.5n} {edge} {edge} {period-edge} {2*period})
+vodd odd_src 0 pwl(0 0 {start+0.5n} 0 {start+0.5n+edge} {vdd} {start+50.5n} {vdd} {start+50.5n+edge} 0)
+veven even_src 0 pwl(0 0 {start+50.5n} 0 {start+50.5n+edge} {vdd})
+rrow0 row_sel0 vss 1k
+rrow1 row_sel1 vss 1k
+rrow2 row_sel2 vss 1k
+rrow3 row_sel3 vss 1k
+rrow4 row_sel4 vss 1k
+rrow5 row5_src row_sel5 1k
+rrow6 row6_src row_sel6 1k
+rrow7 row_sel7 vss 1k
+rrow8 row_sel8 vss 1k
+rrow9 row_sel9 vss 1k
+rrow10 row_sel10 vss 1k
+rrow11 row_sel11 vss 1k
+rrow12 row_sel12 vss 1k
+rrow13 row_sel13 vss 1k
+rrow14 row_sel14 vss 1k
+rrow15 row_sel15 vss 1k
+rdin0 even_src din_q0 1k
+rdin1 odd_src din_q1 1k
+rdin2 even_src din_q2 1k
+rdin3 odd_src din_q3 1k
+rdin4 even_src din_q4 1k
+rdin5 odd_src din_q5 1k
+rdin6 even_src din_q6 1k
+rdin7 odd_src din_q7 1k
+rdin8 even_src din_q8 1k
+rdin9 odd_src din_q9 1k
+rdin10 even_src din_q10 1k
+rdin11 odd_src din_q11 1k
+rdin12 even_src din_q12 1k
+rdin13 odd_src din_q13 1k
+rdin14 even_src din_q14 1k
+rdin15 odd_src din_q15 1k
+
+* MACRO AND PIN LOADS
+xmacro clk ref_en act wr burst row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vdd vdd vdd vdd vdd vss hembi_macro
+cpin0 dout0 0 20f
+cpin1 dout1 0 20f
+cpin2 dout2 0 20f
+cpin3 dout3 0 20f
+cpin4 dout4 0 20f
+cpin5 dout5 0 20f
+cpin6 dout6 0 20f
+cpin7 dout7 0 20f
+cpin8 dout8 0 20f
+cpin9 dout9 0 20f
+cpin10 dout10 0 20f
+cpin11 dout11 0 20f
+cpin12 dout12 0 20f
+cpin13 dout13 0 20f
+cpin14 dout14 0 20f
+cpin15 dout15 0 20f
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.vclamp) v(xmacro.sae) v(xmacro.strobe) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(xmacro.xcolumn0.bl) v(xmacro.xcolumn0.blr) v(xmacro.d0) v(xmacro.db0) v(xmacro.xcolumn0.body) v(xmacro.xcolumn15.body)
+save @m.xmacro.xcolumn0.xsa.xlatch.msky130_fd_pr__nfet_01v8[ibs] @m.xmacro.xcolumn0.xsa.xlatchb.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[id]
+tran 20p 1.5u 0 1n
+
+let vh = v(vdd)[0]/2
+let t0 = 600e-9
+let period = 50e-9
+set wlprefix = "xmacro.wl"
+let timed = 1
+compose read_starts values 7e-07 7.5e-07 8e-07 8.5e-07 9e-07 9.5e-07 1e-06 1.05e-06 1.1e-06 1.15e-06 1.2e-06 1.25e-06 1.3e-06 1.35e-06 1.4e-06 1.45e-06
+compose expected_words values 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845
+.endc
+.include measure/reads.ctl
+.control
+let vh = v(vdd)[0]/2
+let t0 = 600e-9
+
+* BITLINES AND SENSE NODES, COLUMN 0
+let tone = t0 + 3*50e-9
+let tzero = t0 + 4*50e-9
+meas tran wlone when v(xmacro.wl6)=$&vh rise=1 td=$&tone
+meas tran wlzero when v(xmacro.wl5)=$&vh rise=1 td=$&tzero
+meas tran bl_one_v find v(xmacro.xcolumn0.bl) at=$&wlone
+meas tran blr_one_v find v(xmacro.xcolumn0.blr) at=$&wlone
+meas tran bl_zero_v find v(xmacro.xcolumn0.bl) at=$&wlzero
+meas tran blr_zero_v find v(xmacro.xcolumn0.blr) at=$&wlzero
+meas tran saeone when v(xmacro.sae)=$&vh rise=1 td=$&tone
+meas tran saezero when v(xmacro.sae)=$&vh rise=1 td=$&tzero
+let before = saeone - 50e-12
+meas tran done find v(xmacro.d0) at=$&before
+meas tran dbone find v(xmacro.db0) at=$&before
+let before = saezero - 50e-12
+meas tran dzero find v(xmacro.d0) at=$&before
+meas tran dbzero find v(xmacro.db0) at=$&before
+meas tran strobeone when v(xmacro.strobe)=$&vh rise=1 td=$&tone
+meas tran strobezero when v(xmacro.strobe)=$&vh rise=1 td=$&tzero
+meas tran dsone find v(xmacro.d0) at=$&strobeone
+meas tran dbsone find v(xmacro.db0) at=$&strobeone
+meas tran dszero find v(xmacro.d0) at=$&strobezero
+meas tran dbszero find v(xmacro.db0) at=$&strobezero
+
+* BODY PULSE
+let tfrom = t0 + 2*50e-9
+let tto = t0 + 18*50e-9
+meas tran body0 max v(xmacro.xcolumn0.body) from=$&tfrom to=$&tto
+meas tran body15 max v(xmacro.xcolumn15.body) from=$&tfrom to=$&tto
+meas tran ibs0 max @m.xmacro.xcolumn0.xsa.xlatch.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
+meas tran ibs1 max @m.xmacro.xcolumn0.xsa.xlatchb.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
+meas tran itail max @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[id] from=$&tfrom to=$&tto
+meas tran vclmax max v(xmacro.vclamp) from=$&tfrom to=$&tto
+meas tran vclmin min v(xmacro.vclamp) from=$&tfrom to=$&tto
+
+* FIGURES
+let body_peak_v = body0
+if body15 > body0
+  let body_peak_v = body15
+end
+echo "body_peak_v = $&body_peak_v"
+let ibs = ibs0
+if ibs1 > ibs0
+  let ibs = ibs1
+end
+let junction_pct = 100*ibs/itail
+echo "junction_pct = $&junction_pct"
+let dd_one_mv = 1000*(done - dbone)
+let dd_zero_mv = 1000*(dzero - dbzero)
+let dd_strobe_one_mv = 1000*(dsone - dbsone)
+let dd_strobe_zero_mv = 1000*(dszero - dbszero)
+let vclamp_disturb_mv = 1000*(vclmax - vclmin)
+echo "bl_one_v = $&bl_one_v"
+echo "blr_one_v = $&blr_one_v"
+echo "bl_zero_v = $&bl_zero_v"
+echo "blr_zero_v = $&blr_zero_v"
+echo "dd_one_mv = $&dd_one_mv"
+echo "dd_zero_mv = $&dd_zero_mv"
+echo "dd_strobe_one_mv = $&dd_strobe_one_mv"
+echo "dd_strobe_zero_mv = $&dd_strobe_zero_mv"
+echo "vclamp_disturb_mv = $&vclamp_disturb_mv"
+.endc
+.end

@@ -1,0 +1,24 @@
+* SUPPLY ENERGY
+* Set before this block: window_start, window_stop, supply_volts, and the list variable
+* supplies naming the 0 V source in series with each supply branch (positive into the block).
+.control
+let total = 0
+let broken = 0
+foreach source $supplies
+  let charge = 1e9
+  meas tran charge integ i($source) from=$&window_start to=$&window_stop
+  if charge > 1e8
+    let broken = 1
+  end
+  let energy = charge*supply_volts
+  let total = total + energy
+  let energy_pj = energy*1e12
+  echo "energy_{$source}_pj = $&energy_pj"
+end
+if broken
+  echo "supply energy: a branch current could not be integrated, no figure"
+else
+  let power_uw = 1e6*total/(window_stop - window_start)
+  echo "power_uw = $&power_uw"
+end
+.endc

@@ -1,0 +1,119 @@
+hembi sense amplifier offset at the storage node, bisection
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/cell.spice
+.include ../netlist/refcell.spice
+.include ../netlist/sa.spice
+.include ../netlist/pre.spice
+.include ../netlist/bodydrv.spice
+.include ../netlist/wdrv.spice
+.include ../netlist/timing.spice
+.include ../netlist/bias.spice
+.param mc_mm_switch=1
+.param vdd=1.8
+.param base=0.1 delta=0
+.param start=400n period=50n edge=0.2n
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vss vss 0 0
+
+* CLOCK AND CONTROL
+vclk clk_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+xclkbuf clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_4
+vact act_src 0 pwl(0 0 {start+0.5n} 0 {start+0.5n+edge} {vdd} {start+50.5n} {vdd} {start+50.5n+edge} 0)
+xactbuf act_src vss vss vdd vdd act sky130_fd_sc_hd__buf_2
+vref ref_src 0 pwl(0 0 10n 0 {10n+edge} {vdd})
+xrefbuf ref_src vss vss vdd vdd ref_en sky130_fd_sc_hd__buf_2
+xtiming clk act vss vss wlen dwl drst pre_n sen sae bpulse strobe wde blrst vdd vss hembi_timing
+xbias ref_en vclamp vdd vss hembi_bias
+
+* BITLINE WITH THE TEST CELL
+xtest bl wlen vss hembi_cell
+xcell1 bl wl_idle vss hembi_cell
+xcell2 bl wl_idle vss hembi_cell
+xcell3 bl wl_idle vss hembi_cell
+xcell4 bl wl_idle vss hembi_cell
+xcell5 bl wl_idle vss hembi_cell
+xcell6 bl wl_idle vss hembi_cell
+xcell7 bl wl_idle vss hembi_cell
+xcell8 bl wl_idle vss hembi_cell
+xcell9 bl wl_idle vss hembi_cell
+xcell10 bl wl_idle vss hembi_cell
+xcell11 bl wl_idle vss hembi_cell
+xcell12 bl wl_idle vss hembi_cell
+xcell13 bl wl_idle vss hembi_cell
+xcell14 bl wl_idle vss hembi_cell
+xcell15 bl wl_idle vss hembi_cell
+vidle wl_idle 0 0
+xwrite bl vss vss blrst vdd vss hembi_wdrv
+cbl bl vss 10f $ bitline wire, as in the column
+
+* REFERENCE LINE WITH AN EQUAL CELL
+xother blr wlen vss hembi_cell
+xdummy blr vss vdd vss hembi_refcell
+xrefreset blr blrst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+cblr blr vss 10f
+
+* SENSE AMPLIFIER
+xsa bl blr d db body vclamp sen sae vdd vss hembi_sa
+xpre d db pre_n vdd hembi_pre
+xbody body bpulse vdd vss hembi_bodydrv
+xloadd d vss vss vdd vdd loadd sky130_fd_sc_hd__inv_1 $ output latch input, one gate on each node
+xloaddb db vss vss vdd vdd loaddb sky130_fd_sc_hd__inv_1
+
+* STORAGE PRESET
+vpreset preset 0 pwl(0 {vdd} 300n {vdd} {300n+edge} 0)
+vtestlevel testlevel 0 {base+delta}
+votherlevel otherlevel 0 {base}
+xsettest xtest.storage preset testlevel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsetother xother.storage preset otherlevel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.control
+set num_threads=1
+save v(vdd) v(d) v(db) v(sae) v(xtest.storage) v(xother.storage)
+let tend = 440e-9
+let tdecide = 430e-9
+
+let low = -0.06
+let high = 0.06
+let steps = 11
+let tstep = 50e-12
+let tmax = 200e-12
+.endc
+.include measure/bisect.ctl
+.control
+* GAIN AND PMOS CURRENTS AROUND THE TRIP POINT
+let plus = $offset + 0.005
+set plus = "$&plus"
+alterparam delta = $plus
+reset
+save v(vdd) v(d) v(db) v(sae) @m.xsa.xpull.msky130_fd_pr__pfet_01v8[id] @m.xsa.xpullb.msky130_fd_pr__pfet_01v8[id]
+tran 50p $search_end 0 200p
+let vh = v(vdd)[0]/2
+meas tran saerise when v(sae)=$&vh rise=1 td=400n
+let before = saerise - 50e-12
+set before = "$&before"
+meas tran dplus find v(d) at=$before
+meas tran dbplus find v(db) at=$before
+meas tran ipull find @m.xsa.xpull.msky130_fd_pr__pfet_01v8[id] at=$before
+meas tran ipullb find @m.xsa.xpullb.msky130_fd_pr__pfet_01v8[id] at=$before
+let ddplus = dplus - dbplus
+set ddplus = "$&ddplus"
+echo "d_before_sae_v = $&dplus"
+echo "db_before_sae_v = $&dbplus"
+let ipull_na = 1e9*ipull
+let ipullb_na = 1e9*ipullb
+echo "ipull_na = $&ipull_na"
+echo "ipullb_na = $&ipullb_na"
+
+let minus = $offset - 0.005
+set minus = "$&minus"
+alterparam delta = $minus
+reset
+tran 50p $search_end 0 200p
+meas tran dminus find v(d) at=$before
+meas tran dbminus find v(db) at=$before
+let gain = ($ddplus - (dminus - dbminus))/0.01
+echo "gain = $&gain"
+.endc
+.end

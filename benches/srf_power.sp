@@ -1,0 +1,150 @@
+hembi self-refresh power, sequencer at transistor level
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../netlist/cell.spice
+.include ../netlist/refcell.spice
+.include ../netlist/sa.spice
+.include ../netlist/pre.spice
+.include ../netlist/bodydrv.spice
+.include ../netlist/wdrv.spice
+.include ../netlist/wldrv.spice
+.include ../netlist/timing.spice
+.include ../netlist/bias.spice
+.include ../netlist/dout.spice
+.include ../netlist/column.spice
+.include ../netlist/macro.spice
+.include ../build/seq/hembi_seq.spice
+.param vdd=1.8
+.param period=50n edge=0.2n
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vss vss 0 0
+
+* SUPPLY BRANCHES
+varray vdd vdd_array 0
+vwl vdd vdd_wl 0
+vtiming vdd vdd_timing 0
+vbias vdd vdd_bias 0
+vout vdd vdd_out 0
+vbody vdd vdd_body 0
+vseq vdd vdd_seq 0
+
+* CHECKERBOARD HELD IN THE ARRAY BEFORE ENABLE
+.ic v(xmacro.xcolumn0.xcell0.storage)=0 v(xmacro.xcolumn1.xcell0.storage)=1.0 v(xmacro.xcolumn2.xcell0.storage)=0 v(xmacro.xcolumn3.xcell0.storage)=1.0
+.ic v(xmacro.xcolumn4.xcell0.storage)=0 v(xmacro.xcolumn5.xcell0.storage)=1.0 v(xmacro.xcolumn6.xcell0.storage)=0 v(xmacro.xcolumn7.xcell0.storage)=1.0
+.ic v(xmacro.xcolumn8.xcell0.storage)=0 v(xmacro.xcolumn9.xcell0.storage)=1.0 v(xmacro.xcolumn10.xcell0.storage)=0 v(xmacro.xcolumn11.xcell0.storage)=1.0
+.ic v(xmacro.xcolumn12.xcell0.storage)=0 v(xmacro.xcolumn13.xcell0.storage)=1.0 v(xmacro.xcolumn14.xcell0.storage)=0 v(xmacro.xcolumn15.xcell0.storage)=1.0
+.ic v(xmacro.xcolumn0.xcell1.storage)=1.0 v(xmacro.xcolumn1.xcell1.storage)=0 v(xmacro.xcolumn2.xcell1.storage)=1.0 v(xmacro.xcolumn3.xcell1.storage)=0
+.ic v(xmacro.xcolumn4.xcell1.storage)=1.0 v(xmacro.xcolumn5.xcell1.storage)=0 v(xmacro.xcolumn6.xcell1.storage)=1.0 v(xmacro.xcolumn7.xcell1.storage)=0
+.ic v(xmacro.xcolumn8.xcell1.storage)=1.0 v(xmacro.xcolumn9.xcell1.storage)=0 v(xmacro.xcolumn10.xcell1.storage)=1.0 v(xmacro.xcolumn11.xcell1.storage)=0
+.ic v(xmacro.xcolumn12.xcell1.storage)=1.0 v(xmacro.xcolumn13.xcell1.storage)=0 v(xmacro.xcolumn14.xcell1.storage)=1.0 v(xmacro.xcolumn15.xcell1.storage)=0
+.ic v(xmacro.xcolumn0.xcell2.storage)=0 v(xmacro.xcolumn1.xcell2.storage)=1.0 v(xmacro.xcolumn2.xcell2.storage)=0 v(xmacro.xcolumn3.xcell2.storage)=1.0
+.ic v(xmacro.xcolumn4.xcell2.storage)=0 v(xmacro.xcolumn5.xcell2.storage)=1.0 v(xmacro.xcolumn6.xcell2.storage)=0 v(xmacro.xcolumn7.xcell2.storage)=1.0
+.ic v(xmacro.xcolumn8.xcell2.storage)=0 v(xmacro.xcolumn9.xcell2.storage)=1.0 v(xmacro.xcolumn10.xcell2.storage)=0 v(xmacro.xcolumn11.xcell2.storage)=1.0
+.ic v(xmacro.xcolumn12.xcell2.storage)=0 v(xmacro.xcolumn13.xcell2.storage)=1.0 v(xmacro.xcolumn14.xcell2.storage)=0 v(xmacro.xcolumn15.xcell2.storage)=1.0
+.ic v(xmacro.xcolumn0.xcell3.storage)=1.0 v(xmacro.xcolumn1.xcell3.storage)=0 v(xmacro.xcolumn2.xcell3.storage)=1.0 v(xmacro.xcolumn3.xcell3.storage)=0
+.ic v(xmacro.xcolumn4.xcell3.storage)=1.0 v(xmacro.xcolumn5.xcell3.storage)=0 v(xmacro.xcolumn6.xcell3.storage)=1.0 v(xmacro.xcolumn7.xcell3.storage)=0
+.ic v(xmacro.xcolumn8.xcell3.storage)=1.0 v(xmacro.xcolumn9.xcell3.storage)=0 v(xmacro.xcolumn10.xcell3.storage)=1.0 v(xmacro.xcolumn11.xcell3.storage)=0
+.ic v(xmacro.xcolumn12.xcell3.storage)=1.0 v(xmacro.xcolumn13.xcell3.storage)=0 v(xmacro.xcolumn14.xcell3.storage)=1.0 v(xmacro.xcolumn15.xcell3.storage)=0
+.ic v(xmacro.xcolumn0.xcell4.storage)=0 v(xmacro.xcolumn1.xcell4.storage)=1.0 v(xmacro.xcolumn2.xcell4.storage)=0 v(xmacro.xcolumn3.xcell4.storage)=1.0
+.ic v(xmacro.xcolumn4.xcell4.storage)=0 v(xmacro.xcolumn5.xcell4.storage)=1.0 v(xmacro.xcolumn6.xcell4.storage)=0 v(xmacro.xcolumn7.xcell4.storage)=1.0
+.ic v(xmacro.xcolumn8.xcell4.storage)=0 v(xmacro.xcolumn9.xcell4.storage)=1.0 v(xmacro.xcolumn10.xcell4.storage)=0 v(xmacro.xcolumn11.xcell4.storage)=1.0
+.ic v(xmacro.xcolumn12.xcell4.storage)=0 v(xmacro.xcolumn13.xcell4.storage)=1.0 v(xmacro.xcolumn14.xcell4.storage)=0 v(xmacro.xcolumn15.xcell4.storage)=1.0
+.ic v(xmacro.xcolumn0.xcell5.storage)=1.0 v(xmacro.xcolumn1.xcell5.storage)=0 v(xmacro.xcolumn2.xcell5.storage)=1.0 v(xmacro.xcolumn3.xcell5.storage)=0
+.ic v(xmacro.xcolumn4.xcell5.storage)=1.0 v(xmacro.xcolumn5.xcell5.storage)=0 v(xmacro.xcolumn6.xcell5.storage)=1.0 v(xmacro.xcolumn7.xcell5.storage)=0
+.ic v(xmacro.xcolumn8.xcell5.storage)=1.0 v(xmacro.xcolumn9.xcell5.storage)=0 v(xmacro.xcolumn10.xcell5.storage)=1.0 v(xmacro.xcolumn11.xcell5.storage)=0
+.ic v(xmacro.xcolumn12.xcell5.storage)=1.0 v(xmacro.xcolumn13.xcell5.storage)=0 v(xmacro.xcolumn14.xcell5.storage)=1.0 v(xmacro.xcolumn15.xcell5.storage)=0
+.ic v(xmacro.xcolumn0.xcell6.storage)=0 v(xmacro.xcolumn1.xcell6.storage)=1.0 v(xmacro.xcolumn2.xcell6.storage)=0 v(xmacro.xcolumn3.xcell6.storage)=1.0
+.ic v(xmacro.xcolumn4.xcell6.storage)=0 v(xmacro.xcolumn5.xcell6.storage)=1.0 v(xmacro.xcolumn6.xcell6.storage)=0 v(xmacro.xcolumn7.xcell6.storage)=1.0
+.ic v(xmacro.xcolumn8.xcell6.storage)=0 v(xmacro.xcolumn9.xcell6.storage)=1.0 v(xmacro.xcolumn10.xcell6.storage)=0 v(xmacro.xcolumn11.xcell6.storage)=1.0
+.ic v(xmacro.xcolumn12.xcell6.storage)=0 v(xmacro.xcolumn13.xcell6.storage)=1.0 v(xmacro.xcolumn14.xcell6.storage)=0 v(xmacro.xcolumn15.xcell6.storage)=1.0
+.ic v(xmacro.xcolumn0.xcell7.storage)=1.0 v(xmacro.xcolumn1.xcell7.storage)=0 v(xmacro.xcolumn2.xcell7.storage)=1.0 v(xmacro.xcolumn3.xcell7.storage)=0
+.ic v(xmacro.xcolumn4.xcell7.storage)=1.0 v(xmacro.xcolumn5.xcell7.storage)=0 v(xmacro.xcolumn6.xcell7.storage)=1.0 v(xmacro.xcolumn7.xcell7.storage)=0
+.ic v(xmacro.xcolumn8.xcell7.storage)=1.0 v(xmacro.xcolumn9.xcell7.storage)=0 v(xmacro.xcolumn10.xcell7.storage)=1.0 v(xmacro.xcolumn11.xcell7.storage)=0
+.ic v(xmacro.xcolumn12.xcell7.storage)=1.0 v(xmacro.xcolumn13.xcell7.storage)=0 v(xmacro.xcolumn14.xcell7.storage)=1.0 v(xmacro.xcolumn15.xcell7.storage)=0
+.ic v(xmacro.xcolumn0.xcell8.storage)=0 v(xmacro.xcolumn1.xcell8.storage)=1.0 v(xmacro.xcolumn2.xcell8.storage)=0 v(xmacro.xcolumn3.xcell8.storage)=1.0
+.ic v(xmacro.xcolumn4.xcell8.storage)=0 v(xmacro.xcolumn5.xcell8.storage)=1.0 v(xmacro.xcolumn6.xcell8.storage)=0 v(xmacro.xcolumn7.xcell8.storage)=1.0
+.ic v(xmacro.xcolumn8.xcell8.storage)=0 v(xmacro.xcolumn9.xcell8.storage)=1.0 v(xmacro.xcolumn10.xcell8.storage)=0 v(xmacro.xcolumn11.xcell8.storage)=1.0
+.ic v(xmacro.xcolumn12.xcell8.storage)=0 v(xmacro.xcolumn13.xcell8.storage)=1.0 v(xmacro.xcolumn14.xcell8.storage)=0 v(xmacro.xcolumn15.xcell8.storage)=1.0
+.ic v(xmacro.xcolumn0.xcell9.storage)=1.0 v(xmacro.xcolumn1.xcell9.storage)=0 v(xmacro.xcolumn2.xcell9.storage)=1.0 v(xmacro.xcolumn3.xcell9.storage)=0
+.ic v(xmacro.xcolumn4.xcell9.storage)=1.0 v(xmacro.xcolumn5.xcell9.storage)=0 v(xmacro.xcolumn6.xcell9.storage)=1.0 v(xmacro.xcolumn7.xcell9.storage)=0
+.ic v(xmacro.xcolumn8.xcell9.storage)=1.0 v(xmacro.xcolumn9.xcell9.storage)=0 v(xmacro.xcolumn10.xcell9.storage)=1.0 v(xmacro.xcolumn11.xcell9.storage)=0
+.ic v(xmacro.xcolumn12.xcell9.storage)=1.0 v(xmacro.xcolumn13.xcell9.storage)=0 v(xmacro.xcolumn14.xcell9.storage)=1.0 v(xmacro.xcolumn15.xcell9.storage)=0
+.ic v(xmacro.xcolumn0.xcell10.storage)=0 v(xmacro.xcolumn1.xcell10.storage)=1.0 v(xmacro.xcolumn2.xcell10.storage)=0 v(xmacro.xcolumn3.xcell10.storage)=1.0
+.ic v(xmacro.xcolumn4.xcell10.storage)=0 v(xmacro.xcolumn5.xcell10.storage)=1.0 v(xmacro.xcolumn6.xcell10.storage)=0 v(xmacro.xcolumn7.xcell10.storage)=1.0
+.ic v(xmacro.xcolumn8.xcell10.storage)=0 v(xmacro.xcolumn9.xcell10.storage)=1.0 v(xmacro.xcolumn10.xcell10.storage)=0 v(xmacro.xcolumn11.xcell10.storage)=1.0
+.ic v(xmacro.xcolumn12.xcell10.storage)=0 v(xmacro.xcolumn13.xcell10.storage)=1.0 v(xmacro.xcolumn14.xcell10.storage)=0 v(xmacro.xcolumn15.xcell10.storage)=1.0
+.ic v(xmacro.xcolumn0.xcell11.storage)=1.0 v(xmacro.xcolumn1.xcell11.storage)=0 v(xmacro.xcolumn2.xcell11.storage)=1.0 v(xmacro.xcolumn3.xcell11.storage)=0
+.ic v(xmacro.xcolumn4.xcell11.storage)=1.0 v(xmacro.xcolumn5.xcell11.storage)=0 v(xmacro.xcolumn6.xcell11.storage)=1.0 v(xmacro.xcolumn7.xcell11.storage)=0
+.ic v(xmacro.xcolumn8.xcell11.storage)=1.0 v(xmacro.xcolumn9.xcell11.storage)=0 v(xmacro.xcolumn10.xcell11.storage)=1.0 v(xmacro.xcolumn11.xcell11.storage)=0
+.ic v(xmacro.xcolumn12.xcell11.storage)=1.0 v(xmacro.xcolumn13.xcell11.storage)=0 v(xmacro.xcolumn14.xcell11.storage)=1.0 v(xmacro.xcolumn15.xcell11.storage)=0
+.ic v(xmacro.xcolumn0.xcell12.storage)=0 v(xmacro.xcolumn1.xcell12.storage)=1.0 v(xmacro.xcolumn2.xcell12.storage)=0 v(xmacro.xcolumn3.xcell12.storage)=1.0
+.ic v(xmacro.xcolumn4.xcell12.storage)=0 v(xmacro.xcolumn5.xcell12.storage)=1.0 v(xmacro.xcolumn6.xcell12.storage)=0 v(xmacro.xcolumn7.xcell12.storage)=1.0
+.ic v(xmacro.xcolumn8.xcell12.storage)=0 v(xmacro.xcolumn9.xcell12.storage)=1.0 v(xmacro.xcolumn10.xcell12.storage)=0 v(xmacro.xcolumn11.xcell12.storage)=1.0
+.ic v(xmacro.xcolumn12.xcell12.storage)=0 v(xmacro.xcolumn13.xcell12.storage)=1.0 v(xmacro.xcolumn14.xcell12.storage)=0 v(xmacro.xcolumn15.xcell12.storage)=1.0
+.ic v(xmacro.xcolumn0.xcell13.storage)=1.0 v(xmacro.xcolumn1.xcell13.storage)=0 v(xmacro.xcolumn2.xcell13.storage)=1.0 v(xmacro.xcolumn3.xcell13.storage)=0
+.ic v(xmacro.xcolumn4.xcell13.storage)=1.0 v(xmacro.xcolumn5.xcell13.storage)=0 v(xmacro.xcolumn6.xcell13.storage)=1.0 v(xmacro.xcolumn7.xcell13.storage)=0
+.ic v(xmacro.xcolumn8.xcell13.storage)=1.0 v(xmacro.xcolumn9.xcell13.storage)=0 v(xmacro.xcolumn10.xcell13.storage)=1.0 v(xmacro.xcolumn11.xcell13.storage)=0
+.ic v(xmacro.xcolumn12.xcell13.storage)=1.0 v(xmacro.xcolumn13.xcell13.storage)=0 v(xmacro.xcolumn14.xcell13.storage)=1.0 v(xmacro.xcolumn15.xcell13.storage)=0
+.ic v(xmacro.xcolumn0.xcell14.storage)=0 v(xmacro.xcolumn1.xcell14.storage)=1.0 v(xmacro.xcolumn2.xcell14.storage)=0 v(xmacro.xcolumn3.xcell14.storage)=1.0
+.ic v(xmacro.xcolumn4.xcell14.storage)=0 v(xmacro.xcolumn5.xcell14.storage)=1.0 v(xmacro.xcolumn6.xcell14.storage)=0 v(xmacro.xcolumn7.xcell14.storage)=1.0
+.ic v(xmacro.xcolumn8.xcell14.storage)=0 v(xmacro.xcolumn9.xcell14.storage)=1.0 v(xmacro.xcolumn10.xcell14.storage)=0 v(xmacro.xcolumn11.xcell14.storage)=1.0
+.ic v(xmacro.xcolumn12.xcell14.storage)=0 v(xmacro.xcolumn13.xcell14.storage)=1.0 v(xmacro.xcolumn14.xcell14.storage)=0 v(xmacro.xcolumn15.xcell14.storage)=1.0
+.ic v(xmacro.xcolumn0.xcell15.storage)=1.0 v(xmacro.xcolumn1.xcell15.storage)=0 v(xmacro.xcolumn2.xcell15.storage)=1.0 v(xmacro.xcolumn3.xcell15.storage)=0
+.ic v(xmacro.xcolumn4.xcell15.storage)=1.0 v(xmacro.xcolumn5.xcell15.storage)=0 v(xmacro.xcolumn6.xcell15.storage)=1.0 v(xmacro.xcolumn7.xcell15.storage)=0
+.ic v(xmacro.xcolumn8.xcell15.storage)=1.0 v(xmacro.xcolumn9.xcell15.storage)=0 v(xmacro.xcolumn10.xcell15.storage)=1.0 v(xmacro.xcolumn11.xcell15.storage)=0
+.ic v(xmacro.xcolumn12.xcell15.storage)=1.0 v(xmacro.xcolumn13.xcell15.storage)=0 v(xmacro.xcolumn14.xcell15.storage)=1.0 v(xmacro.xcolumn15.xcell15.storage)=0
+
+* HOST PROGRAM
+ahost [h_run h_en h_srf h_cs h_we h_addr0 h_addr1 h_addr2 h_addr3 h_din0 h_din1 h_din2 h_din3 h_din4 h_din5 h_din6 h_din7 h_din8 h_din9 h_din10 h_din11 h_din12 h_din13 h_din14 h_din15] host
+.model host d_source(input_file="$ROOT/build/stimuli/srf_power.txt")
+ahostdrive [h_run h_en h_srf h_cs h_we h_addr0 h_addr1 h_addr2 h_addr3 h_din0 h_din1 h_din2 h_din3 h_din4 h_din5 h_din6 h_din7 h_din8 h_din9 h_din10 h_din11 h_din12 h_din13 h_din14 h_din15] [run en srf cs we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15] hostdrive
+.model hostdrive dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+
+* HOST CLOCK, GATED BY CLK_REQ
+vclock clock_free 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+aclocksense [clock_free clk_req] [d_free d_enable] hostsense
+.model hostsense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+ainvert d_free d_free_n hostinvert
+.model hostinvert d_inverter(rise_delay=10p fall_delay=10p)
+agate d_enable d_free_n null null d_gate null hostlatch
+.model hostlatch d_dlatch(data_delay=10p enable_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+aand [d_free d_gate] d_clock hostand
+.model hostand d_and(rise_delay=10p fall_delay=10p)
+aclockdrive [d_clock] [clock_gated] clockdrive
+.model clockdrive dac_bridge(out_low=0 out_high={vdd} t_rise={edge} t_fall={edge})
+rclock clock_gated clk 200
+vslow slow_source 0 pulse(0 {vdd} 3u 1n 1n 15.26u 30.52u)
+rslow slow_source clk_32k 1k
+
+* SEQUENCER AND MACRO
+xsequencer vdd_seq vss clk_32k clk en srf cs we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 clk_req ready row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15 act wr burst ref_en din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 hembi_seq
+xmacro clk ref_en act wr burst row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd_array vdd_wl vdd_timing vdd_bias vdd_out vdd_body vss hembi_macro
+cpin0 dout0 0 20f
+cpin1 dout1 0 20f
+cpin2 dout2 0 20f
+cpin3 dout3 0 20f
+cpin4 dout4 0 20f
+cpin5 dout5 0 20f
+cpin6 dout6 0 20f
+cpin7 dout7 0 20f
+cpin8 dout8 0 20f
+cpin9 dout9 0 20f
+cpin10 dout10 0 20f
+cpin11 dout11 0 20f
+cpin12 dout12 0 20f
+cpin13 dout13 0 20f
+cpin14 dout14 0 20f
+cpin15 dout15 0 20f
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(en) v(xmacro.burst_b) v(clk_req) i(varray) i(vwl) i(vtiming) i(vbias) i(vout) i(vbody) i(vseq)
+tran 20p 93.3u 0 5n
+let window_start = 1.675e-6
+let window_stop = 93.275e-6
+let supply_volts = v(vdd)[0]
+set supplies = ( varray vwl vtiming vbias vout vbody vseq )
+.endc
+.include measure/energy.ctl
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below
+is a failing case they worked through by hand, with the fix that went into the plan and the run
+or test that now covers it. Figures name the run that made them. A second set of cases, found
+later by reading the plan and the specification, follows the first.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The bitline was the latch NMOS source, so it sat near VDD less a threshold when the
+       wordline rose and a stored one read as a zero.
+     - Critical
+     - Common-gate clamp on the static line vclamp holds the bitline near 0.3 V. The latch has
+       its own tail (sae).
+     - access bench: bl_one_v, blr_one_v, bl_zero_v, blr_zero_v at the wordline's 50% point
+       and dd_one_mv, dd_zero_mv just before sae. RESULT_1
+   * - 2
+     - A switched sense-current bias line charged from 2 uA far too slowly and could pull the
+       reference toward its zero-current point.
+     - Critical
+     - vclamp is static while ref_en is high and decoupled by a MIM. Each column switches its
+       clamp with a series device on sen.
+     - refstart bench (start_ns, vclamp_settle_ns) and access bench (vclamp_disturb_mv over
+       16 back-to-back reads). RESULT_2
+   * - 3
+     - The latch was released before the charge arrived and the strobe caught it unresolved.
+     - Critical
+     - Signal held as charge on floating sense nodes, strong switched tail after the transfer,
+       strobe after sae.
+     - access bench: dd_strobe_one_mv, dd_strobe_zero_mv. RESULT_3
+   * - 4
+     - The body level was an open-loop ratio of one MIM to the pw2dn junction, so it reached
+       0.44 to 0.55 V at the fast corners.
+     - High
+     - A load MIM of over three times the junction fixes the ratio between two MIMs.
+     - access bench: body_peak_v and junction_pct at every corner (locked rows body_bias and
+       body_junction). RESULT_4
+   * - 5
+     - Refresh ran only in self-refresh, so a row written in Active mode could go unrefreshed
+       for more than 100 us.
+     - High
+     - The refresh timer counts clk_32k whenever en is high and keeps its phase across srf.
+     - The sequencer implements it. tests/seq_modes_tb.sv runs an Active-mode burst and three
+       self-refresh exits. The check that no row goes more than 93 us unrefreshed belongs to
+       the logic bench, which is not built yet and is listed in signoff/pending.
+   * - 6
+     - The self-refresh budget left out the sequencer's clock energy and most line switching.
+     - High
+     - Host-side registers clock-gated with dlclkp in self-refresh, strobe, dout, din and wsel
+       still in refresh, budget rebuilt from counted loads.
+     - srf_power bench, one supply branch for each block group. RESULT_6
+   * - 7
+     - Charge shared with the bitline before it reached the latch gave an offset near 15 mV.
+     - Medium
+     - The clamp moves the cell's charge into a sense node, so the gain from storage node to
+       sense node is above 1.
+     - offset bench: gain (sense-node difference for a 10 mV storage step around the trip
+       point, in each mismatch sample). RESULT_7
+   * - 8
+     - The reference line had no reset device.
+     - Medium
+     - Reset on the reference line, dummy load equal to the bitline.
+     - access bench probes of finding 1.
+   * - 9
+     - A 91.6 us deck without a maximum step runs about 900,000 steps.
+     - Medium
+     - Every deck longer than 10 us sets its maximum step (5 ns).
+     - macro_srf, retention and srf_power set it. Run times are in the README.
+   * - 10
+     - The offset budget left out the clamps and the latch PMOS, which conduct before sae.
+     - High
+     - Clamps W 4 / L 0.5, latch NMOS 2 um2, latch PMOS behind a header on sae.
+     - offset bench: sigma over 30 samples (locked row sa_offset), and d_before_sae_v,
+       db_before_sae_v, ipull_na, ipullb_na in each sample. RESULT_10
+   * - 11
+     - 256 body pulses a burst would cost 15 to 20 pJ.
+     - Medium
+     - In a burst the well is raised once before row 0 and returned after row 15.
+     - srf_power: energy_vbody_pj, the body drivers' own branch. RESULT_11
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Leaving self-refresh between bursts had no defined reference wait, ready level or clock
+       owner, so the first read could open a row with the clamps off, or the host and
+       sequencer could wait for each other.
+     - High
+     - ready is low throughout self-refresh. srf falling raises clk_req and ref_en without a
+       clock and enters the full 8-cycle reference wait before ready.
+     - tests/seq_modes_tb.sv drops srf between bursts, during a burst's wait and during its
+       rows, and fails unless clk_req and ref_en are high 1 ns later and ready waits at least
+       10 clock edges.
+   * - 2
+     - No sign-off configuration checks the drawn column's DRC, LVS or extracted read time, so
+       a swapped d/db or slow bitline in the layout would pass.
+     - High
+     - A configuration of kind analog for hembi_column with DRC, LVS and the read_access,
+       body_bias and body_junction rows on the extracted netlist, when the column is drawn.
+     - Not built yet. The column layout and its configuration are listed in signoff/pending.

@@ -1,0 +1,131 @@
+.subckt hembi_macro clk ref_en act wr burst row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vdd_wl vdd_timing vdd_bias vdd_out vdd_body vss
+* LOGIC INPUT BUFFERS
+xbufclk clk vss vss vdd_out vdd_out clk_b sky130_fd_sc_hd__buf_4
+xbufact act vss vss vdd_out vdd_out act_b sky130_fd_sc_hd__buf_2
+xbufwr wr vss vss vdd_out vdd_out wr_b sky130_fd_sc_hd__buf_4 $ also the data select of all 16 columns
+xbufburst burst vss vss vdd_out vdd_out burst_b sky130_fd_sc_hd__buf_2
+xbufref ref_en vss vss vdd_out vdd_out ref_en_b sky130_fd_sc_hd__buf_2
+xbufsel0 row_sel0 vss vss vdd_out vdd_out sel0 sky130_fd_sc_hd__buf_1
+xbufsel1 row_sel1 vss vss vdd_out vdd_out sel1 sky130_fd_sc_hd__buf_1
+xbufsel2 row_sel2 vss vss vdd_out vdd_out sel2 sky130_fd_sc_hd__buf_1
+xbufsel3 row_sel3 vss vss vdd_out vdd_out sel3 sky130_fd_sc_hd__buf_1
+xbufsel4 row_sel4 vss vss vdd_out vdd_out sel4 sky130_fd_sc_hd__buf_1
+xbufsel5 row_sel5 vss vss vdd_out vdd_out sel5 sky130_fd_sc_hd__buf_1
+xbufsel6 row_sel6 vss vss vdd_out vdd_out sel6 sky130_fd_sc_hd__buf_1
+xbufsel7 row_sel7 vss vss vdd_out vdd_out sel7 sky130_fd_sc_hd__buf_1
+xbufsel8 row_sel8 vss vss vdd_out vdd_out sel8 sky130_fd_sc_hd__buf_1
+xbufsel9 row_sel9 vss vss vdd_out vdd_out sel9 sky130_fd_sc_hd__buf_1
+xbufsel10 row_sel10 vss vss vdd_out vdd_out sel10 sky130_fd_sc_hd__buf_1
+xbufsel11 row_sel11 vss vss vdd_out vdd_out sel11 sky130_fd_sc_hd__buf_1
+xbufsel12 row_sel12 vss vss vdd_out vdd_out sel12 sky130_fd_sc_hd__buf_1
+xbufsel13 row_sel13 vss vss vdd_out vdd_out sel13 sky130_fd_sc_hd__buf_1
+xbufsel14 row_sel14 vss vss vdd_out vdd_out sel14 sky130_fd_sc_hd__buf_1
+xbufsel15 row_sel15 vss vss vdd_out vdd_out sel15 sky130_fd_sc_hd__buf_1
+xbufdin0 din_q0 vss vss vdd_out vdd_out din0 sky130_fd_sc_hd__buf_1
+xbufdin1 din_q1 vss vss vdd_out vdd_out din1 sky130_fd_sc_hd__buf_1
+xbufdin2 din_q2 vss vss vdd_out vdd_out din2 sky130_fd_sc_hd__buf_1
+xbufdin3 din_q3 vss vss vdd_out vdd_out din3 sky130_fd_sc_hd__buf_1
+xbufdin4 din_q4 vss vss vdd_out vdd_out din4 sky130_fd_sc_hd__buf_1
+xbufdin5 din_q5 vss vss vdd_out vdd_out din5 sky130_fd_sc_hd__buf_1
+xbufdin6 din_q6 vss vss vdd_out vdd_out din6 sky130_fd_sc_hd__buf_1
+xbufdin7 din_q7 vss vss vdd_out vdd_out din7 sky130_fd_sc_hd__buf_1
+xbufdin8 din_q8 vss vss vdd_out vdd_out din8 sky130_fd_sc_hd__buf_1
+xbufdin9 din_q9 vss vss vdd_out vdd_out din9 sky130_fd_sc_hd__buf_1
+xbufdin10 din_q10 vss vss vdd_out vdd_out din10 sky130_fd_sc_hd__buf_1
+xbufdin11 din_q11 vss vss vdd_out vdd_out din11 sky130_fd_sc_hd__buf_1
+xbufdin12 din_q12 vss vss vdd_out vdd_out din12 sky130_fd_sc_hd__buf_1
+xbufdin13 din_q13 vss vss vdd_out vdd_out din13 sky130_fd_sc_hd__buf_1
+xbufdin14 din_q14 vss vss vdd_out vdd_out din14 sky130_fd_sc_hd__buf_1
+xbufdin15 din_q15 vss vss vdd_out vdd_out din15 sky130_fd_sc_hd__buf_1
+
+* TIMING AND BIAS
+xtiming clk_b act_b wr_b burst_b wlen dwl_enable drst pre_n sen sae bpulse strobe wde blrst vdd_timing vss hembi_timing
+xbias ref_en_b vclamp vdd_bias vss hembi_bias
+
+* WORDLINE DRIVERS
+xwldrv0 sel0 wlen wl0 vdd_wl vss hembi_wldrv
+xwldrv1 sel1 wlen wl1 vdd_wl vss hembi_wldrv
+xwldrv2 sel2 wlen wl2 vdd_wl vss hembi_wldrv
+xwldrv3 sel3 wlen wl3 vdd_wl vss hembi_wldrv
+xwldrv4 sel4 wlen wl4 vdd_wl vss hembi_wldrv
+xwldrv5 sel5 wlen wl5 vdd_wl vss hembi_wldrv
+xwldrv6 sel6 wlen wl6 vdd_wl vss hembi_wldrv
+xwldrv7 sel7 wlen wl7 vdd_wl vss hembi_wldrv
+xwldrv8 sel8 wlen wl8 vdd_wl vss hembi_wldrv
+xwldrv9 sel9 wlen wl9 vdd_wl vss hembi_wldrv
+xwldrv10 sel10 wlen wl10 vdd_wl vss hembi_wldrv
+xwldrv11 sel11 wlen wl11 vdd_wl vss hembi_wldrv
+xwldrv12 sel12 wlen wl12 vdd_wl vss hembi_wldrv
+xwldrv13 sel13 wlen wl13 vdd_wl vss hembi_wldrv
+xwldrv14 sel14 wlen wl14 vdd_wl vss hembi_wldrv
+xwldrv15 sel15 wlen wl15 vdd_wl vss hembi_wldrv
+
+xwldrvref vdd_wl dwl_enable dwl vdd_wl vss hembi_wldrv $ reference wordline through the same driver, so it rises with the row
+
+* COLUMNS
+xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din0 d0 db0 vdd vdd_body vss hembi_column
+xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din1 d1 db1 vdd vdd_body vss hembi_column
+xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din2 d2 db2 vdd vdd_body vss hembi_column
+xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din3 d3 db3 vdd vdd_body vss hembi_column
+xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din4 d4 db4 vdd vdd_body vss hembi_column
+xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din5 d5 db5 vdd vdd_body vss hembi_column
+xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din6 d6 db6 vdd vdd_body vss hembi_column
+xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din7 d7 db7 vdd vdd_body vss hembi_column
+xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din8 d8 db8 vdd vdd_body vss hembi_column
+xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din9 d9 db9 vdd vdd_body vss hembi_column
+xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din10 d10 db10 vdd vdd_body vss hembi_column
+xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din11 d11 db11 vdd vdd_body vss hembi_column
+xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din12 d12 db12 vdd vdd_body vss hembi_column
+xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din13 d13 db13 vdd vdd_body vss hembi_column
+xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din14 d14 db14 vdd vdd_body vss hembi_column
+xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din15 d15 db15 vdd vdd_body vss hembi_column
+
+* OUTPUT LATCHES
+xdout0 d0 db0 strobe dout0 vdd_out vss hembi_dout
+xdout1 d1 db1 strobe dout1 vdd_out vss hembi_dout
+xdout2 d2 db2 strobe dout2 vdd_out vss hembi_dout
+xdout3 d3 db3 strobe dout3 vdd_out vss hembi_dout
+xdout4 d4 db4 strobe dout4 vdd_out vss hembi_dout
+xdout5 d5 db5 strobe dout5 vdd_out vss hembi_dout
+xdout6 d6 db6 strobe dout6 vdd_out vss hembi_dout
+xdout7 d7 db7 strobe dout7 vdd_out vss hembi_dout
+xdout8 d8 db8 strobe dout8 vdd_out vss hembi_dout
+xdout9 d9 db9 strobe dout9 vdd_out vss hembi_dout
+xdout10 d10 db10 strobe dout10 vdd_out vss hembi_dout
+xdout11 d11 db11 strobe dout11 vdd_out vss hembi_dout
+xdout12 d12 db12 strobe dout12 vdd_out vss hembi_dout
+xdout13 d13 db13 strobe dout13 vdd_out vss hembi_dout
+xdout14 d14 db14 strobe dout14 vdd_out vss hembi_dout
+xdout15 d15 db15 strobe dout15 vdd_out vss hembi_dout
+
+* WIRE ESTIMATES
+cwl0 wl0 vss 15f $ wordline across 16 columns of 4.5 um
+cwl1 wl1 vss 15f $ wordline across 16 columns of 4.5 um
+cwl2 wl2 vss 15f $ wordline across 16 columns of 4.5 um
+cwl3 wl3 vss 15f $ wordline across 16 columns of 4.5 um
+cwl4 wl4 vss 15f $ wordline across 16 columns of 4.5 um
+cwl5 wl5 vss 15f $ wordline across 16 columns of 4.5 um
+cwl6 wl6 vss 15f $ wordline across 16 columns of 4.5 um
+cwl7 wl7 vss 15f $ wordline across 16 columns of 4.5 um
+cwl8 wl8 vss 15f $ wordline across 16 columns of 4.5 um
+cwl9 wl9 vss 15f $ wordline across 16 columns of 4.5 um
+cwl10 wl10 vss 15f $ wordline across 16 columns of 4.5 um
+cwl11 wl11 vss 15f $ wordline across 16 columns of 4.5 um
+cwl12 wl12 vss 15f $ wordline across 16 columns of 4.5 um
+cwl13 wl13 vss 15f $ wordline across 16 columns of 4.5 um
+cwl14 wl14 vss 15f $ wordline across 16 columns of 4.5 um
+cwl15 wl15 vss 15f $ wordline across 16 columns of 4.5 um
+cdwl dwl vss 15f $ reference wordline across 16 columns, as a row
+cdwlenable dwl_enable vss 15f $ timing block to the reference wordline driver
+cdrst drst vss 30f $ control line across the columns and back to the timing block
+cpre_n pre_n vss 30f $ control line across the columns and back to the timing block
+csen sen vss 30f $ control line across the columns and back to the timing block
+csae sae vss 30f $ control line across the columns and back to the timing block
+cbpulse bpulse vss 30f $ control line across the columns and back to the timing block
+cstrobe strobe vss 30f $ control line across the columns and back to the timing block
+cwde wde vss 30f $ control line across the columns and back to the timing block
+cblrst blrst vss 30f $ control line across the columns and back to the timing block
+cwr_b wr_b vss 30f $ control line across the columns and back to the timing block
+cwlen wlen vss 30f $ wordline enable to the 16 drivers
+cvclamp vclamp vss 50f $ vclamp across the columns
+.ends

@@ -1,0 +1,78 @@
+#!/usr/bin/env tclsh
+# Writes the host's input program for a macro testbench as an XSPICE d_source file.
+# usage: host_program.tcl patterns|srf|srf_power|wake|retention FILE
+
+set period 50e-9
+set columns {run en srf cs we addr0 addr1 addr2 addr3}
+for {set bit 0} {$bit < 16} {incr bit} {lappend columns din$bit}
+
+proc checker {word} {expr {$word % 2 ? 0x5555 : 0xAAAA}}
+proc inverse {word} {expr {0xFFFF ^ [checker $word]}}
+
+# One entry a cycle from that cycle on: {cycle en srf cs we addr data run}, run defaulting to 1.
+# run is the host's own clock enable, low while the host stops its clock.
+# Inputs change at the falling clock edge before the rising edge of their cycle.
+proc program {name} {
+    set steps [list {0 0 0 0 0 0 0}]
+    switch $name {
+        patterns {
+            lappend steps {1 1 0 0 0 0 0}
+            for {set word 0} {$word < 16} {incr word} {
+                lappend steps [list [expr {16 + $word}] 1 0 1 1 $word [checker $word]]
+                lappend steps [list [expr {32 + $word}] 1 0 1 0 $word 0]
+                lappend steps [list [expr {49 + $word}] 1 0 1 1 $word [inverse $word]]
+                lappend steps [list [expr {65 + $word}] 1 0 1 0 $word 0]
+            }
+            lappend steps {48 1 0 0 0 0 0} {81 1 0 0 0 0 0}
+        }
+        srf {
+            lappend steps {1 1 0 0 0 0 0}
+            for {set word 0} {$word < 16} {incr word} {
+                lappend steps [list [expr {16 + $word}] 1 0 1 1 $word [checker $word]]
+            }
+            lappend steps {32 1 0 0 0 0 0} {34 1 1 0 0 0 0} {1866 1 0 0 0 0 0}
+            for {set word 0} {$word < 16} {incr word} {
+                lappend steps [list [expr {1884 + $word}] 1 0 1 0 $word 0]
+            }
+            lappend steps {1900 1 0 0 0 0 0}
+        }
+        wake {
+            lappend steps {2 1 0 1 0 0 0}
+        }
+        srf_power {
+            lappend steps {1 1 1 0 0 0 0}
+        }
+        retention {
+            lappend steps {1 1 0 0 0 0 0}
+            for {set word 0} {$word < 16} {incr word} {
+                lappend steps [list [expr {16 + $word}] 1 0 1 1 $word [checker $word]]
+                lappend steps [list [expr {2035 + $word}] 1 0 1 0 $word 0]
+            }
+            lappend steps {32 1 0 0 0 0 0} {33 1 0 0 0 0 0 0} {2033 1 0 0 0 0 0} {2051 1 0 0 0 0 0}
+        }
+        default {
+            error "unknown program $name"
+        }
+    }
+    return [lsort -integer -index 0 $steps]
+}
+
+proc states {step} {
+    lassign $step cycle en srf cs we addr data run
+    if {$run eq ""} {set run 1}
+    set values [list $run $en $srf $cs $we]
+    for {set bit 0} {$bit < 4} {incr bit} {lappend values [expr {($addr >> $bit) & 1}]}
+    for {set bit 0} {$bit < 16} {incr bit} {lappend values [expr {($data >> $bit) & 1}]}
+    return [join [lmap value $values {string cat $value s}] " "]
+}
+
+lassign $argv name path
+set out [open $path w]
+puts $out "* host program $name, written by scripts/host_program.tcl"
+puts $out "* time [join $::columns { }]"
+foreach step [program $name] {
+    set cycle [lindex $step 0]
+    set time [expr {$cycle == 0 ? 0.0 : $cycle * $period - $period / 2}]
+    puts $out "[format %.4e $time] [states $step]"
+}
+close $out

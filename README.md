@@ -1,0 +1,61 @@
+# Hembi
+
+Hembi is a 256-bit embedded DRAM hard macro on SKY130 for wearable sensor hubs, organised as 16 words of 16 bits. It keeps a sample buffer alive in self-refresh, reads a word within 10 ns at a 20 MHz access clock, and powers down fully. Every access opens one row of sixteen 1T1C cells (an nfet_01v8 and a 20 fF cap_mim_m3_1 each) and senses all sixteen columns at once.
+
+Each column has a clamped-bitline current sense amplifier. A common-gate clamp on the static line vclamp holds the bitline near 0.3 V, so a stored zero pulls its charge out of a small precharged sense node while a stored one cuts the clamp off. The latch NMOS sit in their own p-well inside deep n-well, and a MIM divider raises that well by about 0.3 V while they regenerate, which lowers their threshold. The well returns to ground after sensing.
+
+```
+ clk_32k clk en srf cs we addr din          clk_req ready    dout[15:0]
+    |     |   |  |   |  |   |    |               ^      ^          ^
+ +--v-----v---v--v---v--v---v----v---------------+------+--+       |
+ | hembi_seq (SystemVerilog on sky130_fd_sc_hd, clock-gated)|       |
+ +--+------------+------------+-------------+---------------+       |
+    | row_sel    | act, wr    | ref_en      | din_q                 |
+ +--v--------+ +-v----------+ +-v--------+  |                       |
+ | 16 wldrv  | | timing     | | bias     |  |                       |
+ | NAND+chain| | delay chain| | beta mult|  |                       |
+ +--+--------+ +-+----------+ +-+--------+  |                       |
+    | wl         | phases       | vclamp    |                       |
+ +--v------------v--------------v-----------v--------+  +----------+--+
+ | 16 columns: 16 cells, refcell, clamps, latch in   |->| 16 dout     |
+ | deep n-well, pre, bodydrv, wdrv                   |  | latches     |
+ +---------------------------------------------------+  +-------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The sign-off command `signoff` is required. It is installed on the project's machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. While rows of the specification are open, `signoff run` ends SIGNOFF OPEN, and signoff/pending lists each open row with its figure and reason.
+
+Run the macro at the typical corner on a demo pattern (checkerboard and inverse, written and read by the sequencer) and print the words it read:
+
+```
+make demo
+```
+
+Run the tests, the build and the whole sign-off, as CI does:
+
+```
+make check
+```
+
+Other targets: `make build` (the sequencer's Icarus image, its synthesised netlist and the host programs), `make test`, and `make bench BENCH=access CORNER=ss_cold` for one bench at one corner.
+
+## Tools
+
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys (with read_slang), Tcl, and the SKY130 PDK under $PDK_ROOT, all as installed on the project's machines. `.ci/run` installs make and Tcl from Debian and checks that the others are there.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| netlist/ | one hand-written SPICE subcircuit per block, the column and macro levels with wire estimates, and the sequencer's co-simulation wrapper |
+| rtl/ | the sequencer, hembi_seq |
+| benches/ | ngspice testbenches, one per row of the specification, and benches/measure with the measurement blocks they include |
+| scripts/ | synthesis, the netlister for the synthesised sequencer, and the host programs of the macro benches |
+| signoff/ | the locked limits, the configuration and the pending list |
+| tests/ | known-answer tests of the measurement blocks and the sequencer's mode test |
+| doc/ | the design review table and the design failures |
