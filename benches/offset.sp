@@ -72,7 +72,7 @@ xsetother xother.storage preset otherlevel vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 set num_threads=1
 save v(vdd) v(d) v(db) v(sae) v(xtest.storage) v(xother.storage)
 let tend = 440e-9
-let tdecide = 430e-9
+let tdecide = 420e-9
 
 let low = -0.06
 let high = 0.06

@@ -27,8 +27,11 @@ ahostdrive [h_run h_en h_srf h_cs h_we h_addr0 h_addr1 h_addr2 h_addr3 h_din0 h_
 .model hostdrive dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 
 * HOST CLOCK, GATED BY RUN
-vclock clock_free 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
-aclocksense [clock_free run] [d_free d_enable] hostsense
+* The free-running clock is digital, so a stopped clock leaves the analog solver no edges to follow.
+vrate rate 0 1
+aoscillator rate d_free hostclock
+.model hostclock d_osc(cntl_array=[0 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=180 rise_delay=10p fall_delay=10p)
+aclocksense [run] [d_enable] hostsense
 .model hostsense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 ainvert d_free d_free_n hostinvert
 .model hostinvert d_inverter(rise_delay=10p fall_delay=10p)
