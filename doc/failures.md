@@ -15,3 +15,13 @@ The plan assumed about 20 fF on each sense node. The clamp drain, the latch NMOS
 ## vclamp pushed around by the clamp gates
 
 The first bias block held vclamp with a diode-connected replica at 2 uA and a 20 fF MIM. In the access bench at tt (16 back-to-back reads) vclamp swung between 0.68 V and 1.19 V, because 32 clamp gates see their sources move on every access. Reads were still correct, but the bitline and reference line were 40 to 55 mV apart when the wordline rose.
+
+The second cut of the bias block (a larger MIM, a stronger recovery path, an error amplifier on the line) was tried in scratch runs and did not yet meet both the 300 ns start-up and a 10 mV line. Those runs showed that about 136 fC leaves vclamp while the latches regenerate, because the clamp source on the falling side follows its sense node to 0 V, and that any restoring path with a time constant between about 15 ns and a few microseconds shifts the level seen at the next access. The first cut stays in, and the line's disturbance is listed as open in signoff/pending.
+
+## Reference wordline ahead of the row
+
+The access bench first drove the reference wordline straight from the timing block, while each row went through its NAND and driver. The reference line started its charge transfer earlier, and at the wordline's 50% point the bitline and reference line were up to 55 mV apart at tt. The reference wordline now goes through its own hembi_wldrv with sel tied high, so it rises with the row. The gap at tt fell to 18 mV (zero) and 33 mV (one). The rest is the one's charge already arriving at the 50% point, and vclamp moving.
+
+## Co-simulation bridge stalled the time step
+
+macro_srf at tt stopped at 64.9 us, inside the refresh burst, with "Timestep too small" on an output bridge of the sequencer wrapper. The bridges drove the kit buffers' gates directly. Each output now leaves the wrapper through 500 ohm, close to a flip-flop's output resistance.
