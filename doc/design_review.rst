@@ -25,7 +25,7 @@ Plan review
      - Common-gate clamp on the static line vclamp holds the bitline near 0.3 V. The latch has
        its own tail (sae).
      - access bench: bl_one_v, blr_one_v, bl_zero_v, blr_zero_v at the wordline's 50% point
-       and dd_one_mv, dd_zero_mv just before sae. RESULT_1
+       and dd_one_mv, dd_zero_mv just before sae. Schematic runs of the access bench (signoff sim, one corner each): the lines sit at 0.31 to 0.41 V at the wordline's 50% point, below 0.45 V at all five corners, but 5 to 33 mV apart, so the 10 mV target is missed and listed in signoff/pending. Before sae, d minus db is +182 to +266 mV for a one and -137 to -200 mV for a zero.
    * - 2
      - A switched sense-current bias line charged from 2 uA far too slowly and could pull the
        reference toward its zero-current point.
@@ -33,20 +33,20 @@ Plan review
      - vclamp is static while ref_en is high and decoupled by a MIM. Each column switches its
        clamp with a series device on sen.
      - refstart bench (start_ns, vclamp_settle_ns) and access bench (vclamp_disturb_mv over
-       16 back-to-back reads). RESULT_2
+       16 back-to-back reads). Same runs: reference current at 90% in 17 ns at tt (refstart), vclamp within 5 mV in 238 ns at tt and 324 ns at ff_hot in the block's own bench runs, and vclamp moves by 450 to 610 mV over the 16 reads. The disturbance and the ff_hot settling are open and listed.
    * - 3
      - The latch was released before the charge arrived and the strobe caught it unresolved.
      - Critical
      - Signal held as charge on floating sense nodes, strong switched tail after the transfer,
        strobe after sae.
-     - access bench: dd_strobe_one_mv, dd_strobe_zero_mv. RESULT_3
+     - access bench: dd_strobe_one_mv, dd_strobe_zero_mv. Same runs: at least 830 mV at the strobe at every corner.
    * - 4
      - The body level was an open-loop ratio of one MIM to the pw2dn junction, so it reached
        0.44 to 0.55 V at the fast corners.
      - High
      - A load MIM of over three times the junction fixes the ratio between two MIMs.
      - access bench: body_peak_v and junction_pct at every corner (locked rows body_bias and
-       body_junction). RESULT_4
+       body_junction). Same runs: 0.255 V (fs_hot) to 0.317 V (ff_hot), junction current below 1e-5 % of the tail current.
    * - 5
      - Refresh ran only in self-refresh, so a row written in Active mode could go unrefreshed
        for more than 100 us.
@@ -60,14 +60,14 @@ Plan review
      - High
      - Host-side registers clock-gated with dlclkp in self-refresh, strobe, dout, din and wsel
        still in refresh, budget rebuilt from counted loads.
-     - srf_power bench, one supply branch for each block group. RESULT_6
+     - srf_power bench, one supply branch for each block group. See the srf_power figures in the README.
    * - 7
      - Charge shared with the bitline before it reached the latch gave an offset near 15 mV.
      - Medium
      - The clamp moves the cell's charge into a sense node, so the gain from storage node to
        sense node is above 1.
      - offset bench: gain (sense-node difference for a 10 mV storage step around the trip
-       point, in each mismatch sample). RESULT_7
+       point, in each mismatch sample). offset bench, 30 samples at tt: gain 0.97 to 1.40.
    * - 8
      - The reference line had no reset device.
      - Medium
@@ -83,12 +83,12 @@ Plan review
      - High
      - Clamps W 4 / L 0.5, latch NMOS 2 um2, latch PMOS behind a header on sae.
      - offset bench: sigma over 30 samples (locked row sa_offset), and d_before_sae_v,
-       db_before_sae_v, ipull_na, ipullb_na in each sample. RESULT_10
+       db_before_sae_v, ipull_na, ipullb_na in each sample. Schematic runs of the access bench (signoff sim, one corner each): the lines sit at 0.31 to 0.41 V at the wordline's 50% point, below 0.45 V at all five corners, but 5 to 33 mV apart, so the 10 mV target is missed and listed in signoff/pending. Before sae, d minus db is +182 to +266 mV for a one and -137 to -200 mV for a zero.0
    * - 11
      - 256 body pulses a burst would cost 15 to 20 pJ.
      - Medium
      - In a burst the well is raised once before row 0 and returned after row 15.
-     - srf_power: energy_vbody_pj, the body drivers' own branch. RESULT_11
+     - srf_power: energy_vbody_pj, the body drivers' own branch. Schematic runs of the access bench (signoff sim, one corner each): the lines sit at 0.31 to 0.41 V at the wordline's 50% point, below 0.45 V at all five corners, but 5 to 33 mV apart, so the 10 mV target is missed and listed in signoff/pending. Before sae, d minus db is +182 to +266 mV for a one and -137 to -200 mV for a zero.1
 
 Second review of the plan
 -------------------------
