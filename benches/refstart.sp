@@ -2,7 +2,6 @@ hembi_bias start-up from zero current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlist/bias.spice
 .param vdd=1.8
-.temp 25
 
 vsup vdd 0 {vdd}
 xdut ref_en vclamp vdd 0 hembi_bias

@@ -33,7 +33,7 @@ Plan review
      - vclamp is static while ref_en is high and decoupled by a MIM. Each column switches its
        clamp with a series device on sen.
      - refstart bench (start_ns, vclamp_settle_ns) and access bench (vclamp_disturb_mv over
-       16 back-to-back reads). Same runs: reference current at 90% in 17 ns at tt (refstart), vclamp within 5 mV in 238 ns at tt and 324 ns at ff_hot in the block's own bench runs, and vclamp moves by 450 to 610 mV over the 16 reads. The disturbance and the ff_hot settling are open and listed.
+       16 back-to-back reads). refstart at the five corners: reference current at 90% in 13 to 27 ns, vclamp within 5 mV in 77 to 277 ns. The access runs show vclamp moving by 450 to 610 mV over the 16 reads, which is open and listed.
    * - 3
      - The latch was released before the charge arrived and the strobe caught it unresolved.
      - Critical
