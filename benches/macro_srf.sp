@@ -15,6 +15,9 @@ hembi macro with its sequencer through one self-refresh period
 .include ../netlist/seq_rtl.spice
 .param vdd=1.8
 .param period=50n edge=0.2n
+* Gear integration: with the trapezoidal rule the run stopped inside the refresh burst on a
+* time step too small, while the wells float on their MIMs for the whole burst.
+.option method=gear
 
 * SUPPLIES
 vsupply vdd 0 {vdd}

@@ -15,6 +15,9 @@ hembi self-refresh power, sequencer at transistor level
 .include ../build/seq/hembi_seq.spice
 .param vdd=1.8
 .param period=50n edge=0.2n
+* Gear integration: with the trapezoidal rule the run stopped inside the refresh burst on a
+* time step too small, while the wells float on their MIMs for the whole burst.
+.option method=gear
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -143,7 +146,7 @@ cpin15 dout15 0 20f
 .control
 set num_threads=1
 save v(vdd) v(clk) v(en) v(xmacro.burst_b) v(clk_req) i(varray) i(vwl) i(vtiming) i(vbias) i(vout) i(vbody) i(vseq)
-tran 20p 93.3u 0 5n
+tran 20p 93.3u 0 10n
 let window_start = 1.675e-6
 let window_stop = 93.275e-6
 let supply_volts = v(vdd)[0]
