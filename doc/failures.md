@@ -25,3 +25,7 @@ The access bench first drove the reference wordline straight from the timing blo
 ## Co-simulation bridge stalled the time step
 
 macro_srf at tt stopped at 64.9 us, inside the refresh burst, with "Timestep too small" on an output bridge of the sequencer wrapper. The bridges drove the kit buffers' gates directly. Each output now leaves the wrapper through 500 ohm, close to a flip-flop's output resistance.
+
+## Refresh burst stopped on a time step too small
+
+With the bridge resistors in, macro_srf at tt stopped again inside the refresh burst (65.2 us), now on the ground branch. In a burst the latch wells are held up on their MIM dividers for all sixteen rows, with no DC path, and the trapezoidal rule rings on such nodes. The self-refresh decks now use Gear integration.
