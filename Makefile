@@ -25,7 +25,8 @@ bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 demo: build
-	signoff sim $(CONFIG) macro_patterns --corner tt | grep -E '^ *word|errors'
+	signoff sim $(CONFIG) macro_patterns --corner tt --out build/demo
+	@grep -E '^word|^errors' build/demo/spec/macro_patterns/tt/run.log
 
 signoff: build
 	@status=0; for config in signoff/hembi.toml; do signoff run $$config || status=1; done; \
