@@ -146,7 +146,7 @@ cpin15 dout15 0 20f
 .control
 set num_threads=1
 save v(vdd) v(clk) v(en) v(xmacro.burst_b) v(clk_req) i(varray) i(vwl) i(vtiming) i(vbias) i(vout) i(vbody) i(vseq)
-tran 20p 93.3u 0 10n
+tran 20p 93.3u 0 50n
 let window_start = 1.675e-6
 let window_stop = 93.275e-6
 let supply_volts = v(vdd)[0]
