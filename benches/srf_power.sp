@@ -15,8 +15,8 @@ hembi self-refresh power, sequencer at transistor level
 .include ../build/seq/hembi_seq.spice
 .param vdd=1.8
 .param period=50n edge=0.2n
-* Gear integration: with the trapezoidal rule the run stopped inside the refresh burst on a
-* time step too small, while the wells float on their MIMs for the whole burst.
+* Gear integration. The run still stops on a time step too small near 65 us, inside the first
+* refresh burst, with either integration method (doc/failures.md).
 .option method=gear
 
 * SUPPLIES

@@ -60,7 +60,7 @@ Plan review
      - High
      - Host-side registers clock-gated with dlclkp in self-refresh, strobe, dout, din and wsel
        still in refresh, budget rebuilt from counted loads.
-     - srf_power bench, one supply branch for each block group. See the srf_power figures in the README.
+     - srf_power bench, one supply branch for each block group. srf_power reports one energy per supply branch, but its run stops near 65 us inside the first burst (doc/failures.md), so no energy is reported yet. Open and listed.
    * - 7
      - Charge shared with the bitline before it reached the latch gave an offset near 15 mV.
      - Medium

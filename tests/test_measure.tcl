@@ -69,7 +69,7 @@ proc bisect_deck {trip} {
         "let tmax = 1e-9" "let tend = 10e-9" "let tdecide = 9e-9" ".endc"]
 }
 
-proc energy_deck {branches extra} {
+proc energy_deck {branches extra {stop 120e-6}} {
     set lines [list "vsupply supply 0 1.8"]
     set names {}
     foreach branch $branches {
@@ -77,7 +77,7 @@ proc energy_deck {branches extra} {
         lappend lines "$name supply n$name 0" "i$name n$name 0 pwl(0 0 10u 0 10.01u $current [expr {10.01e-6 + $width}] $current [expr {10.02e-6 + $width}] 0)"
         lappend names $name
     }
-    lappend lines ".control" "tran 10n 120u 0 10n" "let window_start = 5e-6" "let window_stop = 105e-6" \
+    lappend lines ".control" "tran 10n $stop 0 10n" "let window_start = 5e-6" "let window_stop = 105e-6" \
         "let supply_volts = 1.8" "set supplies = ( [concat $names $extra] )" ".endc"
     return $lines
 }

@@ -4,6 +4,11 @@
 .control
 let total = 0
 let broken = 0
+let last = time[length(time) - 1]
+if last < window_stop
+  let broken = 1
+  echo "supply energy: the run ended before the window did, no figure"
+end
 foreach source $supplies
   let charge = 1e9
   meas tran charge integ i($source) from=$&window_start to=$&window_stop
@@ -13,7 +18,9 @@ foreach source $supplies
   let energy = charge*supply_volts
   let total = total + energy
   let energy_pj = energy*1e12
-  echo "energy_{$source}_pj = $&energy_pj"
+  if broken = 0
+    echo "energy_{$source}_pj = $&energy_pj"
+  end
 end
 if broken
   echo "supply energy: a branch current could not be integrated, no figure"

@@ -36,6 +36,9 @@ case energy_two_branches energy.ctl [energy_deck {{va 1e-6 10e-6} {vb 2e-6 5e-6}
 case energy_one_branch energy.ctl [energy_deck {{va 3e-6 2e-6}} {}] {
     {energy_va_pj 10.8 0.1} {power_uw 0.108 0.001}
 }
+case energy_run_too_short energy.ctl [energy_deck {{va 1e-6 10e-6}} {} 60e-6] {
+    {energy_va_pj absent} {power_uw absent}
+}
 case energy_missing_branch energy.ctl [energy_deck {{va 1e-6 10e-6}} {vmissing}] {
     {power_uw absent}
 }

@@ -26,6 +26,6 @@ The access bench first drove the reference wordline straight from the timing blo
 
 macro_srf at tt stopped at 64.9 us, inside the refresh burst, with "Timestep too small" on an output bridge of the sequencer wrapper. The bridges drove the kit buffers' gates directly. Each output now leaves the wrapper through 500 ohm, close to a flip-flop's output resistance.
 
-## Refresh burst stopped on a time step too small
+## Long runs stop near 65 us (open)
 
-With the bridge resistors in, macro_srf at tt stopped again inside the refresh burst (65.2 us), now on the ground branch. In a burst the latch wells are held up on their MIM dividers for all sixteen rows, with no DC path, and the trapezoidal rule rings on such nodes. The self-refresh decks now use Gear integration.
+Every run of macro_srf and srf_power at tt stops on "Timestep too small" between 64.85 us and 65.15 us, inside the first refresh burst, with a time step of about 1e-20 s. The node named changes from run to run (an output bridge of the sequencer wrapper, the ground source, a host input bridge). It happened with the trapezoidal rule and with Gear, with and without rshunt, with the RTL sequencer and with the synthesised one. A 4 us copy of macro_srf with clk_32k sped up, so that the burst falls at 2.5 us, ran through the whole burst without the error. A step of 1e-20 s is the resolution of a double near 65 us, so we suspect two breakpoints (the host's digital clock and a bridge edge) that fall within rounding of each other, and not the circuit. Until it is traced, function_tt and srf_power give no figure and stand in signoff/pending. The energy block now refuses a window that the run did not reach, because the stopped srf_power run had printed energies for its partial window.
