@@ -28,8 +28,8 @@ asequencer [l_clk_32k l_clk l_en l_srf l_cs l_we l_addr3 l_addr2 l_addr1 l_addr0
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/hembi_seq.vvp"] delay=50p
 
 * OUTPUT BRIDGES
-* Each output leaves through 500 ohm, about a flip-flop's output resistance. A bridge that drives
-* a gate directly stalled the time step when an output changed inside a burst.
+* Each output leaves through 500 ohm, about a flip-flop's output resistance, so that no bridge
+* drives a kit buffer's gate directly.
 aoutputs [q_clk_req q_ready q_row_sel15 q_row_sel14 q_row_sel13 q_row_sel12 q_row_sel11 q_row_sel10 q_row_sel9 q_row_sel8 q_row_sel7 q_row_sel6 q_row_sel5 q_row_sel4 q_row_sel3 q_row_sel2 q_row_sel1 q_row_sel0 q_act q_wr q_burst q_ref_en q_din_q15 q_din_q14 q_din_q13 q_din_q12 q_din_q11 q_din_q10 q_din_q9 q_din_q8 q_din_q7 q_din_q6 q_din_q5 q_din_q4 q_din_q3 q_din_q2 q_din_q1 q_din_q0] [o_clk_req o_ready o_row_sel15 o_row_sel14 o_row_sel13 o_row_sel12 o_row_sel11 o_row_sel10 o_row_sel9 o_row_sel8 o_row_sel7 o_row_sel6 o_row_sel5 o_row_sel4 o_row_sel3 o_row_sel2 o_row_sel1 o_row_sel0 o_act o_wr o_burst o_ref_en o_din_q15 o_din_q14 o_din_q13 o_din_q12 o_din_q11 o_din_q10 o_din_q9 o_din_q8 o_din_q7 o_din_q6 o_din_q5 o_din_q4 o_din_q3 o_din_q2 o_din_q1 o_din_q0] level
 .model level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 rout_clk_req o_clk_req clk_req 500

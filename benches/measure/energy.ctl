@@ -14,6 +14,7 @@ foreach source $supplies
   meas tran charge integ i($source) from=$&window_start to=$&window_stop
   if charge > 1e8
     let broken = 1
+    echo "supply energy: the current of $source could not be integrated"
   end
   let energy = charge*supply_volts
   let total = total + energy
@@ -23,7 +24,7 @@ foreach source $supplies
   end
 end
 if broken
-  echo "supply energy: a branch current could not be integrated, no figure"
+  echo "supply energy: no power figure"
 else
   let power_uw = 1e6*total/(window_stop - window_start)
   echo "power_uw = $&power_uw"

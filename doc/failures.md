@@ -24,7 +24,7 @@ The access bench first drove the reference wordline straight from the timing blo
 
 ## Co-simulation bridge stalled the time step
 
-macro_srf at tt stopped at 64.9 us, inside the refresh burst, with "Timestep too small" on an output bridge of the sequencer wrapper. The bridges drove the kit buffers' gates directly. Each output now leaves the wrapper through 500 ohm, close to a flip-flop's output resistance.
+macro_srf at tt stopped at 64.9 us, inside the refresh burst, with "Timestep too small" on an output bridge of the sequencer wrapper. The bridges drove the kit buffers' gates directly, so each output now leaves the wrapper through 500 ohm, close to a flip-flop's output resistance. That did not cure the stop; see the open entry below.
 
 ## Long runs stop near 65 us (open)
 
