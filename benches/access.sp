@@ -22,7 +22,8 @@ vss vss 0 0
 * CLOCK AND REGISTERED LOGIC
 * The sources stand in for the sequencer's flip-flops, which change 0.5 ns after the clock edge.
 * The refresh burst (rows 0 to 15) starts 8 cycles after ref_en, as in self-refresh, and the
-* two writes and 16 reads follow it.
+* two writes and four reads follow it. The burst's rows are the 16 back-to-back reads over which
+* vclamp is judged.
 * The clock starts two cycles before the burst, since an idle clock moves nothing that the
 * reads depend on but costs the solver about 80 time points a cycle.
 vclk clk_src 0 pulse(0 {vdd} {burst-2*period} {edge} {edge} {period/2-edge} {period})
@@ -113,15 +114,15 @@ save v(vdd) v(clk) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xma
 save v(xmacro.xcolumn0.bl) v(xmacro.xcolumn0.blr) v(xmacro.d0) v(xmacro.db0) v(xmacro.xcolumn0.body) v(xmacro.xcolumn15.body)
 save @m.xmacro.xcolumn0.xsa.xlatch.msky130_fd_pr__nfet_01v8[ibs] @m.xmacro.xcolumn0.xsa.xlatchb.msky130_fd_pr__nfet_01v8[ibs]
 save @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[id]
-tran 20p 2.15u 0 1n
+tran 20p 1.55u 0 1n
 
 let vh = v(vdd)[0]/2
 let t0 = 1250e-9
 let period = 50e-9
 set wlprefix = "xmacro.wl"
 let timed = 1
-compose read_starts values 1.35e-06 1.4e-06 1.45e-06 1.5e-06 1.55e-06 1.6e-06 1.65e-06 1.7e-06 1.75e-06 1.8e-06 1.85e-06 1.9e-06 1.95e-06 2e-06 2.05e-06 2.1e-06
-compose expected_words values 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845
+compose read_starts values 1.35e-06 1.4e-06 1.45e-06 1.5e-06
+compose expected_words values 43690 21845 43690 21845
 .endc
 .include measure/reads.ctl
 .control
@@ -171,7 +172,7 @@ meas tran winzero min v(xmacro.db0) from=$&saezero to=$&after
 
 * BODY PULSE, READS AND BURST
 let tfrom = t0 + 2*50e-9
-let tto = t0 + 18*50e-9
+let tto = t0 + 6*50e-9
 let tburstend = tburst + 16*50e-9
 meas tran body0 max v(xmacro.xcolumn0.body) from=$&tfrom to=$&tto
 meas tran body15 max v(xmacro.xcolumn15.body) from=$&tfrom to=$&tto
@@ -183,8 +184,23 @@ meas tran burst15 max v(xmacro.xcolumn15.body) from=$&tburst to=$&tburstend
 meas tran burstibs0 max @m.xmacro.xcolumn0.xsa.xlatch.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
 meas tran burstibs1 max @m.xmacro.xcolumn0.xsa.xlatchb.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
 meas tran burstitail max @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[id] from=$&tburst to=$&tburstend
-meas tran vclmax max v(xmacro.vclamp) from=$&tfrom to=$&tto
-meas tran vclmin min v(xmacro.vclamp) from=$&tfrom to=$&tto
+meas tran vclmax max v(xmacro.vclamp) from=$&tburst to=$&tto
+meas tran vclmin min v(xmacro.vclamp) from=$&tburst to=$&tto
+
+* VCLAMP AT EACH ACCESS'S START
+* Taken 1 ns after the clock edge of each burst row and read, before sen rises, so it shows what
+* the accesses before left behind.
+let vstarts = vector(20)
+let k = 0
+while k < 20
+  let tk = tburst + k*50e-9 + 1e-9
+  if k > 15
+    let tk = read_starts[k - 16] + 1e-9
+  end
+  meas tran vclk find v(xmacro.vclamp) at=$&tk
+  let vstarts[k] = vclk
+  let k = k + 1
+end
 
 * FIGURES
 let body_read_v = max(body0, body15)
@@ -205,19 +221,25 @@ let dd_strobe_one_mv = 1000*(dsone - dbsone)
 let dd_strobe_zero_mv = 1000*(dszero - dbszero)
 let vclamp_disturb_mv = 1000*(vclmax - vclmin)
 let winner_min_v = min(winone, winzero)
+let winner_strobe_frac = min(dsone, dbszero)/v(vdd)[0]
+let vclamp_start_spread_mv = 1000*(vecmax(vstarts) - vecmin(vstarts))
 echo "bl_one_v = $&bl_one_v"
 echo "blr_one_v = $&blr_one_v"
 echo "bl_zero_v = $&bl_zero_v"
 echo "blr_zero_v = $&blr_zero_v"
 let line_gap_one_mv = 1000*(blonestart - blronestart)
 let line_gap_zero_mv = 1000*(blzerostart - blrzerostart)
+let line_gap_mv = max(abs(line_gap_one_mv), abs(line_gap_zero_mv))
 echo "line_gap_one_mv = $&line_gap_one_mv"
 echo "line_gap_zero_mv = $&line_gap_zero_mv"
+echo "line_gap_mv = $&line_gap_mv"
 echo "dd_one_mv = $&dd_one_mv"
 echo "dd_zero_mv = $&dd_zero_mv"
 echo "dd_strobe_one_mv = $&dd_strobe_one_mv"
 echo "dd_strobe_zero_mv = $&dd_strobe_zero_mv"
 echo "winner_min_v = $&winner_min_v"
+echo "winner_strobe_frac = $&winner_strobe_frac"
 echo "vclamp_disturb_mv = $&vclamp_disturb_mv"
+echo "vclamp_start_spread_mv = $&vclamp_start_spread_mv"
 .endc
 .end

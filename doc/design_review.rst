@@ -161,25 +161,30 @@ them, and the rest stand in signoff/pending.
      - vclamp lost about 136 fC while the latch regenerated and was kicked back by precharge,
        so it swung between 0.75 and 1.17 V over 16 reads.
      - High
-     - Not landed. A repair that cuts both ends of each clamp off with sen and holds the clamp
-       gates on a local capacitor was tried and is not yet run at every corner.
-     - Open, vclamp_disturbance and bitline_match in signoff/pending.
+     - An NMOS switch on sen between each clamp drain and its sense node opens before sae, so
+       regeneration and precharge no longer reach vclamp. The line still moves by about
+       235 mV each access, because the clamps charge the bitlines back from their 0 V reset
+       (doc/failures.md), and the offset's systematic part went with this change.
+     - access: vclamp_disturbance and bitline_match are rows of hembi.toml, both listed in
+       signoff/pending (235 mV at tt; line gap 25 mV at sf_cold).
    * - 15
      - The winning sense node fell to 1.00 V (tt) and 1.06 V (ss_cold) after sae and took about
        3 ns to recover, so the strobe sampled it near 1 V.
      - Medium
-     - Not landed.
-     - Open, latch_restore in signoff/pending.
+     - Latch PMOS at W 2, and the strobe two delay-chain stages later, after the winner is back
+       near VDD. The dip to about 0.9 V remains, since both latch NMOS conduct until the loser
+       passes their threshold.
+     - access: latch_restore (winner at the strobe at least 0.9 VDD), 0.97 to 1.0 at the five
+       corners in single runs; winner_min_v printed.
    * - 16
      - The offset samples had a mean of +4.85 mV beside a sigma of 5.55 mV.
      - Medium
      - Part of both was the solver: at the default reltol of 1e-3 single samples moved by 2
        to 4 mV with the bisection bounds and the step. The deck now runs at reltol 1e-4
-       (doc/failures.md). The 30 samples then give a sigma of 4.72 mV and a mean of
-       +3.50 mV, and a run without mismatch +3.91 mV, so a systematic offset remains; its
-       cause is not found.
-     - sa_offset from `signoff sim signoff/hembi.toml offset --corner tt`; offset_mean in
-       signoff/pending.
+       (doc/failures.md). The 30 samples then gave a sigma of 4.72 mV and a mean of
+       +3.50 mV, and a run without mismatch +3.91 mV. With the clamp drains off the sense
+       nodes (finding 14) the mean is +0.23 mV and the run without mismatch +1.09 mV.
+     - sa_offset from `signoff sim signoff/hembi.toml offset --corner tt` (sigma 4.77 mV).
    * - 17
      - CI took 136 minutes and 571 CPU-minutes on a busy machine and failed on time-outs.
      - High

@@ -16,7 +16,11 @@ The plan assumed about 20 fF on each sense node. The clamp drain, the latch NMOS
 
 The first bias block held vclamp with a diode-connected replica at 2 uA and a 20 fF MIM. In the access bench at tt (16 back-to-back reads) vclamp swung between 0.68 V and 1.19 V, because 32 clamp gates see their sources move on every access. Reads were still correct, but the bitline and reference line were 40 to 55 mV apart when the wordline rose.
 
-The second cut of the bias block (a larger MIM, a stronger recovery path, an error amplifier on the line) was tried in scratch runs and did not yet meet both the 300 ns start-up and a 10 mV line. Those runs showed that about 136 fC leaves vclamp while the latches regenerate, because the clamp source on the falling side follows its sense node to 0 V, and that any restoring path with a time constant between about 15 ns and a few microseconds shifts the level seen at the next access. The first cut stays in, and the line's disturbance is listed as open in signoff/pending.
+The second cut of the bias block (a larger MIM, a stronger recovery path, an error amplifier on the line) was tried in scratch runs and did not yet meet both the 300 ns start-up and a 10 mV line. Those runs showed that about 136 fC leaves vclamp while the latches regenerate, because the clamp source on the falling side follows its sense node to 0 V, and that any restoring path with a time constant between about 15 ns and a few microseconds shifts the level seen at the next access.
+
+Each clamp drain now reaches its sense node through an NMOS switch on sen, which opens before sae, so neither regeneration nor the precharge after it reaches a clamp channel. In the access bench (`signoff sim signoff/hembi.toml access --corner C`) vclamp's peak to peak fell from about 495 mV to 238 mV at tt over 16 reads (200 mV at ss_cold, 261 mV at ff_hot). With the deck's reads then cut to four after its 16-row burst, it is 235, 236 and 237 mV at tt, sf_cold and fs_hot over the burst and the reads, and the line's level 1 ns after each clock edge varies by 23 to 45 mV. The same change took most of the systematic offset away (see below).
+
+What remains comes from the bitline reset. A hand copy of that run, saving the column's inner nodes, shows vclamp falling by about 95 mV as sen rises and connects each clamp source from its floating level (0.37 V) to a bitline reset to 0 V, then rising by about 150 mV over 3 ns while the clamp charges the bitline back to its clamp level, and by 10 to 20 mV more when a stored one arrives. Each access ends near where it began. About 150 fC in a few nanoseconds would need a driver below about 200 ohm to hold 10 mV, some 100 uA while the macro is awake, which the self-refresh budget cannot carry. A bitline reset to the clamp level, from a line of its own, would take this charge off vclamp. It is not built, and vclamp_disturbance stays listed.
 
 ## Reference wordline ahead of the row
 
@@ -49,3 +53,13 @@ Fix: the macro decks drive the macro from an event-driven gate model of the synt
 ## The burst's body peak against the maximum step
 
 With the body pulsed and reset every row, the access deck's 16-row burst (rows 0 to 15 before its writes and reads) gives a body peak of 0.2962 V at its 1 ns maximum step (`signoff sim signoff/hembi.toml access --corner tt`) and 0.2968 V with the same run.sp at a 5 ns maximum step, run by hand: 0.6 mV apart, where the floating body of the first cut moved by about 0.3 V.
+
+## Winning sense node pulled down by its own latch
+
+The review of the first cut found the winning sense node at 1.00 V (tt) 0.35 ns after sae, and about 3 ns from VDD again, so the strobe sampled it near 1 V. A single column around the sense amplifier (the offset deck's circuit without mismatch, a stored one, run by hand at tt) showed that the dip hardly depends on the latch PMOS or the tail. The winner's lowest level was 0.906 V as drawn, 0.917 V and 0.925 V with the PMOS at W 1 and W 2, 0.927 V with the tail at W 1, and 0.903 V with the header removed. Both latch NMOS start with about 1.6 V on their gates and conduct hard until the loser passes their threshold, so the winner falls with it for most of a volt whatever pulls it back.
+
+Fix: the latch PMOS are W 2 (from W 0.42), which brings the winner back to 0.9 VDD in 1.0 ns after sae at tt instead of 1.7 ns, and the strobe comes two delay-chain stages later (tap7 from chain17), about 1.9 ns after sae at tt and 2.6 ns at ss_cold. In the same column the winner at the strobe was 0.99 to 1.0 VDD at all five corners. In the access bench (`signoff sim ... access`, 16 reads) the winner at the strobe is 0.988 VDD at tt, 0.971 at ss_cold and 0.981 at ff_hot, its lowest level 0.95, 0.89 and 1.00 V, and read access grew from 3.26 to 4.19 ns at tt and from 4.65 to 5.96 ns at ss_cold. The dip itself stays. latch_restore holds the level at the strobe.
+
+## Systematic offset with the clamp drains on the sense nodes
+
+The 30 offset samples at tt had a mean of +3.50 mV at reltol 1e-4, and one run without mismatch gave +3.91 mV. With the drain switches in (see the vclamp entry above), `signoff sim signoff/hembi.toml offset --corner tt` gives a mean of +0.23 mV and a sigma of 4.77 mV over the same 30 samples, and a hand copy of its sample 1 without mismatch gives +1.09 mV. The same run without mismatch with the latch PMOS put back to W 0.42 also gives +1.09 mV, so the systematic part went with the clamp drains leaving the sense nodes. Which coupling through the clamp carried it was not isolated. The wider PMOS load the sense nodes: the gain from storage node to sense node in that run is 0.96 at W 2 against 1.24 at W 0.42.
