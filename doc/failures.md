@@ -20,7 +20,13 @@ The second cut of the bias block (a larger MIM, a stronger recovery path, an err
 
 Each clamp drain now reaches its sense node through an NMOS switch on sen, which opens before sae, so neither regeneration nor the precharge after it reaches a clamp channel. In the access bench (`signoff sim signoff/hembi.toml access --corner C`) vclamp's peak to peak fell from about 495 mV to 238 mV at tt over 16 reads (200 mV at ss_cold, 261 mV at ff_hot). With the deck's reads then cut to four after its 16-row burst, it is 235, 236 and 237 mV at tt, sf_cold and fs_hot over the burst and the reads, and the line's level 1 ns after each clock edge varies by 23 to 45 mV. The same change took most of the systematic offset away (see below).
 
-What remains comes from the bitline reset. A hand copy of that run, saving the column's inner nodes, shows vclamp falling by about 95 mV as sen rises and connects each clamp source from its floating level (0.37 V) to a bitline reset to 0 V, then rising by about 150 mV over 3 ns while the clamp charges the bitline back to its clamp level, and by 10 to 20 mV more when a stored one arrives. Each access ends near where it began. About 150 fC in a few nanoseconds would need a driver below about 200 ohm to hold 10 mV, some 100 uA while the macro is awake, which the self-refresh budget cannot carry. A bitline reset to the clamp level, from a line of its own, would take this charge off vclamp. It is not built, and vclamp_disturbance stays listed.
+What remains comes from the bitline reset. A hand copy of that run, saving the column's inner nodes, shows vclamp falling by about 95 mV as sen rises and connects each clamp source from its floating level (0.37 V) to a bitline reset to 0 V, then rising by about 150 mV over 3 ns while the clamp charges the bitline back to its clamp level, and by 10 to 20 mV more when a stored one arrives. Each access ends near where it began. About 150 fC in a few nanoseconds would need a driver below about 200 ohm to hold 10 mV, some 100 uA while the macro is awake, which the self-refresh budget cannot carry. Three attempts at the 10 mV are recorded:
+
+1. Drain switches on sen (above, in the design): 495 mV to 235 mV at tt.
+2. A bitline and reference-line reset to a fixed level near the clamp level instead of 0 V, tried in a single column around the sense amplifier (the offset deck's circuit without mismatch, a stored one, tt) with the reset level from an ideal source, so for diagnosis only. At 0.35 V the dip as sen rises went away (vclamp's lowest level 1.006 V against 0.979 V with the 0 V reset), the rise did not (highest 1.052 V in both), and the sense-node difference before sae fell from 186 mV to 67 mV, because the bitline then starts at or above its clamp level and the clamp no longer conducts the cell's charge. Not kept.
+3. Decoupling sized for 10 mV. The kick falls with the line's capacitance, so about 24 times the present line would be needed, and the 32 clamp gates alone hold about 0.5 pF of gate capacitance (W 4 by L 0.5 each, by hand). With a 70 by 70 um MIM (9.8 pF) on vclamp in a scratch copy, `signoff sim signoff/hembi.toml access --corner tt` found vclamp still at 0.54 to 0.70 V through the burst and the reads, since the bias charges the line with about 2 uA, and every read failed (sense-node difference about -4 mV, winner at the strobe 0.20 VDD, no read access figure). Not kept.
+
+With a common-gate clamp whose source moves by about half a volt each access, the line can be held only by its impedance, and both ways to lower it (current while the macro is awake, or capacitance that the bias must charge within the wake time) break another limit. vclamp_disturbance stays listed with 235 mV.
 
 ## Reference wordline ahead of the row
 
