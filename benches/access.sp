@@ -221,6 +221,7 @@ let dd_strobe_one_mv = 1000*(dsone - dbsone)
 let dd_strobe_zero_mv = 1000*(dszero - dbszero)
 let vclamp_disturb_mv = 1000*(vclmax - vclmin)
 let winner_min_v = min(winone, winzero)
+let dd_min_mv = min(dd_one_mv, -dd_zero_mv)
 let winner_strobe_frac = min(dsone, dbszero)/v(vdd)[0]
 let vclamp_start_spread_mv = 1000*(vecmax(vstarts) - vecmin(vstarts))
 echo "bl_one_v = $&bl_one_v"
@@ -235,6 +236,7 @@ echo "line_gap_zero_mv = $&line_gap_zero_mv"
 echo "line_gap_mv = $&line_gap_mv"
 echo "dd_one_mv = $&dd_one_mv"
 echo "dd_zero_mv = $&dd_zero_mv"
+echo "dd_min_mv = $&dd_min_mv"
 echo "dd_strobe_one_mv = $&dd_strobe_one_mv"
 echo "dd_strobe_zero_mv = $&dd_strobe_zero_mv"
 echo "winner_min_v = $&winner_min_v"

@@ -234,3 +234,56 @@ does not fire. Two findings were reported, both by hand count or by reading the 
      - Take the body peak over a 16-row burst in the access bench.
      - access prints body_burst_v and junction_burst_pct, and the locked rows take the worse
        of burst and reads, at every corner.
+
+Review of the sense path change
+-------------------------------
+
+One reviewer who had no part in the drain switches, the wider latch PMOS and the later strobe
+ran the access bench at sf_cold on the change and on the netlists before it, a short deck of the
+whole macro with two stored words read at the five corners (and variants with one part of the
+change at a time at sf_cold), and offset bisections without mismatch with a 10 mV threshold
+shift on one device. It read the other benches without running them. No word read wrong in any
+of its runs, and the burst at sf_cold kept the body at 0.280 V. Four findings were reported.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The sense-node difference before sae fell at sf_cold from +243 to +118 mV for a stored
+       one in the access bench (a stored zero stayed near -190 mV), and in the short deck the
+       smaller side fell from 151 to 84 mV, under the plan's 0.1 V. The W 2 latch PMOS caused
+       most of it (its load on the sense nodes), the drain switches about 30 mV on the zero
+       side, since they conduct only in weak inversion with mid near VDD less a threshold.
+     - High
+     - Latch PMOS at W 1 instead of W 2. In a single column at sf, W 0.42, 1 and 2 gave 201,
+       179 and 149 mV and the winner at the strobe 0.90, 0.99 and 1.0 VDD. The plan's 0.1 V is
+       now a row.
+     - access: sense_signal (dd_min_mv at least 100 mV) at every corner.
+   * - 21
+     - vclamp still moves by about 230 mV each access, and the new start-of-access spread
+       (22 to 33 mV) is a different figure, not the one the row asks for. The zero read's line
+       gap at sf_cold grew from 14.8 to 25.2 mV.
+     - High
+     - vclamp_disturbance stays a row on the peak to peak, listed. Three attempts at it are
+       recorded in doc/failures.md.
+     - access: vclamp_disturbance and bitline_match, both in signoff/pending.
+   * - 22
+     - The falling sen edge pulls both sense nodes down through the drain switches before sae,
+       by 73 to 165 mV at sf_cold, always in favour of the stored value in the runs made. The
+       comments gave the strobe 1.9 and 2.6 ns after sae where the macro shows 1.5 and 2.2 ns.
+     - Low
+     - Comments corrected to the access bench's figures. latch_restore holds the winner at the
+       strobe.
+     - access: latch_restore and winner_min_v at every corner.
+   * - 23
+     - Read access grew by about 1.1 ns (5.51 ns at sf_cold, 4.19 ns at tt), leaving 0.8 ns of
+       the stretch row at tt.
+     - Low
+     - None needed.
+     - access: read_access and read_access_fast.

@@ -64,8 +64,8 @@ With the body pulsed and reset every row, the access deck's 16-row burst (rows 0
 
 The review of the first cut found the winning sense node at 1.00 V (tt) 0.35 ns after sae, and about 3 ns from VDD again, so the strobe sampled it near 1 V. A single column around the sense amplifier (the offset deck's circuit without mismatch, a stored one, run by hand at tt) showed that the dip hardly depends on the latch PMOS or the tail. The winner's lowest level was 0.906 V as drawn, 0.917 V and 0.925 V with the PMOS at W 1 and W 2, 0.927 V with the tail at W 1, and 0.903 V with the header removed. Both latch NMOS start with about 1.6 V on their gates and conduct hard until the loser passes their threshold, so the winner falls with it for most of a volt whatever pulls it back.
 
-Fix: the latch PMOS are W 2 (from W 0.42), which brings the winner back to 0.9 VDD in 1.0 ns after sae at tt instead of 1.7 ns, and the strobe comes two delay-chain stages later (tap7 from chain17), about 1.9 ns after sae at tt and 2.6 ns at ss_cold. In the same column the winner at the strobe was 0.99 to 1.0 VDD at all five corners. In the access bench (`signoff sim ... access`, 16 reads) the winner at the strobe is 0.988 VDD at tt, 0.971 at ss_cold and 0.981 at ff_hot, its lowest level 0.95, 0.89 and 1.00 V, and read access grew from 3.26 to 4.19 ns at tt and from 4.65 to 5.96 ns at ss_cold. The dip itself stays. latch_restore holds the level at the strobe.
+Fix: the strobe comes two delay-chain stages later (tap7 from chain17), and the latch PMOS are W 1 (from W 0.42). A first cut with W 2 PMOS brought the winner back fastest, but a review of the change found that their load on the sense nodes took much of the signal before sae (at sf_cold the stored one's difference fell from +243 to +118 mV in the access bench). In the single column at sf (1.62 V, 0 C) with the later strobe, W 0.42, 1 and 2 gave 201, 179 and 149 mV before sae and the winner at 0.90, 0.99 and 1.0 VDD at the strobe, so W 1 was taken. latch_restore holds the winner's level at the strobe and sense_signal the difference before sae. The dip itself stays.
 
 ## Systematic offset with the clamp drains on the sense nodes
 
-The 30 offset samples at tt had a mean of +3.50 mV at reltol 1e-4, and one run without mismatch gave +3.91 mV. With the drain switches in (see the vclamp entry above), `signoff sim signoff/hembi.toml offset --corner tt` gives a mean of +0.23 mV and a sigma of 4.77 mV over the same 30 samples, and a hand copy of its sample 1 without mismatch gives +1.09 mV. The same run without mismatch with the latch PMOS put back to W 0.42 also gives +1.09 mV, so the systematic part went with the clamp drains leaving the sense nodes. Which coupling through the clamp carried it was not isolated. The wider PMOS load the sense nodes: the gain from storage node to sense node in that run is 0.96 at W 2 against 1.24 at W 0.42.
+The 30 offset samples at tt had a mean of +3.50 mV at reltol 1e-4, and one run without mismatch gave +3.91 mV. With the drain switches in (see the vclamp entry above), `signoff sim signoff/hembi.toml offset --corner tt` gives a mean of +0.23 mV and a sigma of 4.77 mV over the same 30 samples, and a hand copy of its sample 1 without mismatch gives +1.09 mV. The same run without mismatch with the latch PMOS put back to W 0.42 also gives +1.09 mV, so the systematic part went with the clamp drains leaving the sense nodes. Which coupling through the clamp carried it was not isolated. The wider PMOS load the sense nodes: the gain from storage node to sense node in that run is 0.96 at W 2 against 1.24 at W 0.42 (the design now has W 1).
