@@ -163,19 +163,19 @@ them, and the rest stand in signoff/pending.
      - High
      - An NMOS switch on sen between each clamp drain and its sense node opens before sae, so
        regeneration and precharge no longer reach vclamp. The line still moves by about
-       235 mV each access, because the clamps charge the bitlines back from their 0 V reset
+       230 mV each access, because the clamps charge the bitlines back from their 0 V reset
        (doc/failures.md), and the offset's systematic part went with this change.
      - access: vclamp_disturbance and bitline_match are rows of hembi.toml, both listed in
-       signoff/pending (235 mV at tt; line gap 25 mV at sf_cold).
+       signoff/pending (213 to 287 mV; line gap 19.1 mV at sf_cold, CI run of e55d4a7).
    * - 15
      - The winning sense node fell to 1.00 V (tt) and 1.06 V (ss_cold) after sae and took about
        3 ns to recover, so the strobe sampled it near 1 V.
      - Medium
-     - Latch PMOS at W 2, and the strobe two delay-chain stages later, after the winner is back
-       near VDD. The dip to about 0.9 V remains, since both latch NMOS conduct until the loser
-       passes their threshold.
-     - access: latch_restore (winner at the strobe at least 0.9 VDD), 0.97 to 1.0 at the five
-       corners in single runs; winner_min_v printed.
+     - The strobe two delay-chain stages later, after the winner is back near VDD, and latch
+       PMOS at W 1 (W 2 at first, see finding 20). The dip to 0.84 to 0.99 V remains, since
+       both latch NMOS conduct until the loser passes their threshold.
+     - access: latch_restore (winner at the strobe at least 0.9 VDD), 0.91 to 0.98 at the five
+       corners in the CI run of e55d4a7; winner_min_v printed.
    * - 16
      - The offset samples had a mean of +4.85 mV beside a sigma of 5.55 mV.
      - Medium
@@ -183,8 +183,8 @@ them, and the rest stand in signoff/pending.
        to 4 mV with the bisection bounds and the step. The deck now runs at reltol 1e-4
        (doc/failures.md). The 30 samples then gave a sigma of 4.72 mV and a mean of
        +3.50 mV, and a run without mismatch +3.91 mV. With the clamp drains off the sense
-       nodes (finding 14) the mean is +0.23 mV and the run without mismatch +1.09 mV.
-     - sa_offset from `signoff sim signoff/hembi.toml offset --corner tt` (sigma 4.77 mV).
+       nodes (finding 14) the run without mismatch gives +1.09 mV.
+     - sa_offset, 30 samples at tt (sigma 4.50 mV, mean +0.25 mV in the CI run of e55d4a7).
    * - 17
      - CI took 136 minutes and 571 CPU-minutes on a busy machine and failed on time-outs.
      - High

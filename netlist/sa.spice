@@ -23,7 +23,7 @@ xwell body vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20 perim=18 $ we
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LATCH PMOS BEHIND HEADER
-xpull d db header vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W 1 has the winner back near VDD by the strobe; every extra um takes signal off the sense nodes before sae
+xpull d db header vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W 1 has the winner at 0.91 to 0.98 VDD by the strobe (access, five corners); wider PMOS take signal off the sense nodes before sae
 xpullb db d header vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xheader header sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off until sae, so the pair adds no offset while both nodes fall
 xsaep sae_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

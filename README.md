@@ -24,27 +24,31 @@ Each column has a clamped-bitline current sense amplifier. A common-gate clamp o
 
 ## Results
 
-All figures are from the schematic (transistor level, estimated wire loads); nothing is drawn or extracted yet. They come from the clean-clone `.ci/run` of commit e288d0b on an 8-core machine (signoff ran eight simulations at a time), read from its run logs while the run went on, except srf_power, which comes from `signoff sim signoff/hembi.toml srf_power --corner tt` on the same deck and netlists. The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
+All figures are from the schematic (transistor level, estimated wire loads); nothing is drawn or extracted yet. They come from the clean-clone `.ci/run` of commit e55d4a7 on an 8-core machine (signoff ran eight simulations at a time), read from its run logs. The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | function_tt: macro with sequencer through a self-refresh period, word errors | 0 | 0 | | | | | met |
 | patterns: checkerboard and inverse, word errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| read_access: wordline to valid data (ns) | 10 | 3.27 | 4.65 | 2.62 | 4.40 | 4.19 | met |
-| read_access_fast: stretch, at tt (ns) | 5 | 3.27 | | | | | met |
-| body_bias: body peak over a 16-row burst and 16 reads (V) | 0.4 | 0.298 | 0.274 | 0.317 | 0.286 | 0.256 | met |
-| body_junction: junction current, share of the tail current (%) | 1 | 3e-7 | 1e-7 | 1e-5 | 7e-8 | 1e-5 | met |
-| sa_offset: sigma at the storage node, 30 samples (mV) | 10 | 4.72 | | | | | met (mean +3.50 mV, listed as offset_mean) |
+| read_access: wordline to valid data (ns) | 10 | 4.03 | 5.49 | 3.23 | 5.51 | 4.98 | met |
+| read_access_fast: stretch, at tt (ns) | 5 | 4.03 | | | | | met |
+| body_bias: body peak over a 16-row burst and four reads (V) | 0.4 | 0.295 | 0.275 | 0.317 | 0.279 | 0.255 | met |
+| body_junction: junction current, share of the tail current (%) | 1 | 3e-7 | 8e-8 | 1e-5 | 8e-8 | 9e-6 | met |
+| sa_offset: sigma at the storage node, 30 samples (mV) | 10 | 4.50 | | | | | met (mean +0.25 mV) |
 | retention: 100 us hold at ff_hot, 1.62 V and 1.98 V, word errors | 0 | | | 0 and 0 | | | met |
 | wake: enable to first correct read (ns) | 1000 | 575.6 | 575.6 | 575.6 | 575.6 | 575.6 | met |
 | reference_startup: enable to 90% of the reference current (ns) | 1000 | 17.3 | 26.7 | 12.8 | 24.8 | 23.8 | met |
 | reference_current (project row): after start-up (uA) | 1 to 4 | 2.00 | 1.75 | 2.43 | 1.78 | 2.22 | met |
-| srf_power: self-refresh average power (uW) | 1.2 | 2.12 | | | | | missed, listed with its breakdown in signoff/pending |
+| sense_signal (project row): sense-node difference before sae, smaller side (mV) | at least 100 | 136 | 172 | 137 | 173 | 165 | met |
+| latch_restore (project row): winner at the strobe, over VDD | at least 0.9 | 0.941 | 0.967 | 0.913 | 0.977 | 0.972 | met |
+| bitline_match (project row): line gap where the wordline starts (mV) | 10 | 8.7 | 4.1 | 11.9 | 19.1 | 8.4 | missed at ff_hot and sf_cold, listed |
+| vclamp_disturbance (project row): peak to peak over a burst and four reads (mV) | 10 | 234 | 213 | 287 | 224 | 237 | missed, listed with three attempts |
+| srf_power: self-refresh average power (uW) | 1.2 | 2.15 | | | | | missed, listed with its breakdown in signoff/pending |
 | model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | | | | not built, listed in signoff/pending |
 
-Other figures of the access bench (winning sense node after sae 0.86 to 0.98 V, vclamp moving by 435 to 594 mV over 16 reads) stand open in signoff/pending. Figures for the design review findings are in doc/design_review.rst. `make crossings` ran once on the decks of e288d0b (doc/crossings.md): access and refstart meet every row at the three crossings, and the offset bench misses at ff, 70 C, 1.98 V with res and cap high (sigma 26 mV from three samples), which signoff/pending lists.
+The winning sense node still dips to 0.84 to 0.99 V just after sae (winner_min_v); the strobe waits until it is back, which latch_restore holds. Figures for the design review findings are in doc/design_review.rst and the runs behind the sense-path changes in doc/failures.md. `make crossings` ran on commit 2c37c22, whose netlists and decks e55d4a7 keeps (doc/crossings.md): refstart and offset meet every row at the three crossings, and access meets every locked row there but the stretch read_access_fast at ss, 0 C, 1.62 V with res and cap low (5.43 ns against 5 ns), while bitline_match (15.4 mV at ff, 70 C, 1.98 V with res and cap high) and vclamp_disturbance miss as they do at the corners.
 
-CI time: the clean-clone `.ci/run` of e288d0b on this 8-core machine took 75.6 minutes of wall time and 307 CPU-minutes (GNU time; its last 35 minutes shared the cores with one `make crossings` run) and ended SIGNOFF OPEN for both configurations, with the planted fault caught. srf_power starts late in the run (signoff takes the rows in the specification's order) and alone takes about 50 CPU-minutes, so it sets the wall time. The total is about twice the aim of 150 CPU-minutes, so a 2-core machine would not finish within 120 minutes; ci_time in signoff/pending lists the per-bench figures.
+CI time: the clean-clone `.ci/run` of e55d4a7 on this 8-core machine took 57.3 minutes of wall time and 258 CPU-minutes (GNU time, nothing else running) and ended SIGNOFF OPEN for both configurations, with the planted fault caught. By bench, summing each run's wall time from its folder (eight runs shared the eight cores): macro_patterns 103, access 40, srf_power 33 (last and alone), offset 24, retention 23, macro_srf 22, wake 14 and refstart under 1 CPU-minute. The total is still well over the aim of 150 CPU-minutes, so a 2-core machine would not finish within 120 minutes; ci_time in signoff/pending lists it.
 
 ## Use
 

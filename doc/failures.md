@@ -18,15 +18,15 @@ The first bias block held vclamp with a diode-connected replica at 2 uA and a 20
 
 The second cut of the bias block (a larger MIM, a stronger recovery path, an error amplifier on the line) was tried in scratch runs and did not yet meet both the 300 ns start-up and a 10 mV line. Those runs showed that about 136 fC leaves vclamp while the latches regenerate, because the clamp source on the falling side follows its sense node to 0 V, and that any restoring path with a time constant between about 15 ns and a few microseconds shifts the level seen at the next access.
 
-Each clamp drain now reaches its sense node through an NMOS switch on sen, which opens before sae, so neither regeneration nor the precharge after it reaches a clamp channel. In the access bench (`signoff sim signoff/hembi.toml access --corner C`) vclamp's peak to peak fell from about 495 mV to 238 mV at tt over 16 reads (200 mV at ss_cold, 261 mV at ff_hot). With the deck's reads then cut to four after its 16-row burst, it is 235, 236 and 237 mV at tt, sf_cold and fs_hot over the burst and the reads, and the line's level 1 ns after each clock edge varies by 23 to 45 mV. The same change took most of the systematic offset away (see below).
+Each clamp drain now reaches its sense node through an NMOS switch on sen, which opens before sae, so neither regeneration nor the precharge after it reaches a clamp channel. In the access bench (`signoff sim signoff/hembi.toml access --corner C`) vclamp's peak to peak fell from about 495 mV to 238 mV at tt over 16 reads (200 mV at ss_cold, 261 mV at ff_hot). With the deck's reads then cut to four after its 16-row burst and the latch PMOS at W 1, the CI run of e55d4a7 gives 234, 213, 287, 224 and 237 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot over the burst and the reads. The same change took most of the systematic offset away (see below).
 
 What remains comes from the bitline reset. A hand copy of that run, saving the column's inner nodes, shows vclamp falling by about 95 mV as sen rises and connects each clamp source from its floating level (0.37 V) to a bitline reset to 0 V, then rising by about 150 mV over 3 ns while the clamp charges the bitline back to its clamp level, and by 10 to 20 mV more when a stored one arrives. Each access ends near where it began. About 150 fC in a few nanoseconds would need a driver below about 200 ohm to hold 10 mV, some 100 uA while the macro is awake, which the self-refresh budget cannot carry. Three attempts at the 10 mV are recorded:
 
-1. Drain switches on sen (above, in the design): 495 mV to 235 mV at tt.
+1. Drain switches on sen (above, in the design): about 495 mV to 234 mV at tt.
 2. A bitline and reference-line reset to a fixed level near the clamp level instead of 0 V, tried in a single column around the sense amplifier (the offset deck's circuit without mismatch, a stored one, tt) with the reset level from an ideal source, so for diagnosis only. At 0.35 V the dip as sen rises went away (vclamp's lowest level 1.006 V against 0.979 V with the 0 V reset), the rise did not (highest 1.052 V in both), and the sense-node difference before sae fell from 186 mV to 67 mV, because the bitline then starts at or above its clamp level and the clamp no longer conducts the cell's charge. Not kept.
 3. Decoupling sized for 10 mV. The kick falls with the line's capacitance, so about 24 times the present line would be needed, and the 32 clamp gates alone hold about 0.5 pF of gate capacitance (W 4 by L 0.5 each, by hand). With a 70 by 70 um MIM (9.8 pF) on vclamp in a scratch copy, `signoff sim signoff/hembi.toml access --corner tt` found vclamp still at 0.54 to 0.70 V through the burst and the reads, since the bias charges the line with about 2 uA, and every read failed (sense-node difference about -4 mV, winner at the strobe 0.20 VDD, no read access figure). Not kept.
 
-With a common-gate clamp whose source moves by about half a volt each access, the line can be held only by its impedance, and both ways to lower it (current while the macro is awake, or capacitance that the bias must charge within the wake time) break another limit. vclamp_disturbance stays listed with 235 mV.
+With a common-gate clamp whose source moves by about half a volt each access, the line can be held only by its impedance, and both ways to lower it (current while the macro is awake, or capacitance that the bias must charge within the wake time) break another limit. vclamp_disturbance stays listed with 213 to 287 mV.
 
 ## Reference wordline ahead of the row
 
@@ -68,4 +68,4 @@ Fix: the strobe comes two delay-chain stages later (tap7 from chain17), and the 
 
 ## Systematic offset with the clamp drains on the sense nodes
 
-The 30 offset samples at tt had a mean of +3.50 mV at reltol 1e-4, and one run without mismatch gave +3.91 mV. With the drain switches in (see the vclamp entry above), `signoff sim signoff/hembi.toml offset --corner tt` gives a mean of +0.23 mV and a sigma of 4.77 mV over the same 30 samples, and a hand copy of its sample 1 without mismatch gives +1.09 mV. The same run without mismatch with the latch PMOS put back to W 0.42 also gives +1.09 mV, so the systematic part went with the clamp drains leaving the sense nodes. Which coupling through the clamp carried it was not isolated. The wider PMOS load the sense nodes: the gain from storage node to sense node in that run is 0.96 at W 2 against 1.24 at W 0.42 (the design now has W 1).
+The 30 offset samples at tt had a mean of +3.50 mV at reltol 1e-4, and one run without mismatch gave +3.91 mV. With the drain switches in (see the vclamp entry above) and the latch PMOS then at W 2, `signoff sim signoff/hembi.toml offset --corner tt` gave a mean of +0.23 mV and a sigma of 4.77 mV over the same 30 samples, and a hand copy of its sample 1 without mismatch gave +1.09 mV. With the latch PMOS at W 1, as now, the clean-clone CI run of e55d4a7 gives a mean of +0.25 mV and a sigma of 4.50 mV. The run without mismatch with the latch PMOS put back to W 0.42 also gives +1.09 mV, so the systematic part went with the clamp drains leaving the sense nodes. Which coupling through the clamp carried it was not isolated. The wider PMOS load the sense nodes: the gain from storage node to sense node in that run is 0.96 at W 2 against 1.24 at W 0.42 (the design now has W 1).
