@@ -7,7 +7,7 @@ xclampb midb vclamp sourceb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 a
 * Open with sen, before sae fires, so that neither regeneration nor the precharge that follows
 * reaches the clamp's channel and, through its gate, the shared vclamp line. While sen is high
 * they sit as cascodes at the clamp drain (mid near VDD less a threshold) and pass its current.
-xcasc d sen mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as wide as the isolation switch
+xcasc d sen mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcascb db sen midb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ISOLATION

@@ -150,9 +150,10 @@ xsaen sae sae_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.
 xsaep sae sae_gate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.29 ps=28.58
 
 * STROBE AND WRITE DRIVER
-* The winning sense node dips to about 0.9 V while the loser falls, because both latch NMOS
-* conduct hard until the loser passes their threshold. The strobe waits for the latch PMOS to
-* bring it back (tap7 on chain17, about 1.5 ns after sae at tt and 2.2 ns at ss_cold).
+* The winning sense node dips to 0.84 to 0.99 V (access, five corners) while the loser falls,
+* because both latch NMOS conduct hard until the loser passes their threshold. The strobe waits
+* for the latch PMOS to bring it back (tap7 on chain17, about 1.5 ns after sae at tt and 2.2 ns
+* at ss_cold).
 xstrobegaten1 strobe_gate tap1 strobegate_1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xstrobegaten2 strobegate_1 tap7 strobegate_2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xstrobegaten3 strobegate_2 strobe_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

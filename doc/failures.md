@@ -20,17 +20,45 @@ The second cut of the bias block (a larger MIM, a stronger recovery path, an err
 
 Each clamp drain now reaches its sense node through an NMOS switch on sen, which opens before sae, so neither regeneration nor the precharge after it reaches a clamp channel. In the access bench (`signoff sim signoff/hembi.toml access --corner C`) vclamp's peak to peak fell from about 495 mV to 238 mV at tt over 16 reads (200 mV at ss_cold, 261 mV at ff_hot). With the deck's reads then cut to four after its 16-row burst and the latch PMOS at W 1, the CI run of e55d4a7 gives 234, 213, 287, 224 and 237 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot over the burst and the reads. The same change took most of the systematic offset away (see below).
 
-What remains comes from the bitline reset. A hand copy of that run, saving the column's inner nodes, shows vclamp falling by about 95 mV as sen rises and connects each clamp source from its floating level (0.37 V) to a bitline reset to 0 V, then rising by about 150 mV over 3 ns while the clamp charges the bitline back to its clamp level, and by 10 to 20 mV more when a stored one arrives. Each access ends near where it began. About 150 fC in a few nanoseconds would need a driver below about 200 ohm to hold 10 mV, some 100 uA while the macro is awake, which the self-refresh budget cannot carry. Three attempts at the 10 mV are recorded:
+What remains comes from the bitline reset. A hand copy of that run, saving the column's inner nodes, shows vclamp falling by about 95 mV as sen rises and connects each clamp source from its floating level (0.37 V) to a bitline reset to 0 V, then rising by about 150 mV over 3 ns while the clamp charges the bitline back to its clamp level, and by 10 to 20 mV more when a stored one arrives. Each access ends near where it began. By hand, about 150 fC in a few nanoseconds would need a driver below about 200 ohm to hold 10 mV, some 100 uA while the macro is awake, which the self-refresh budget cannot carry. Three attempts at the 10 mV are recorded:
 
 1. Drain switches on sen (above, in the design): about 495 mV to 234 mV at tt.
 2. A bitline and reference-line reset to a fixed level near the clamp level instead of 0 V, tried in a single column around the sense amplifier (the offset deck's circuit without mismatch, a stored one, tt) with the reset level from an ideal source, so for diagnosis only. At 0.35 V the dip as sen rises went away (vclamp's lowest level 1.006 V against 0.979 V with the 0 V reset), the rise did not (highest 1.052 V in both), and the sense-node difference before sae fell from 186 mV to 67 mV, because the bitline then starts at or above its clamp level and the clamp no longer conducts the cell's charge. Not kept.
 3. Decoupling sized for 10 mV. The kick falls with the line's capacitance, so about 24 times the present line would be needed, and the 32 clamp gates alone hold about 0.5 pF of gate capacitance (W 4 by L 0.5 each, by hand). With a 70 by 70 um MIM (9.8 pF) on vclamp in a scratch copy, `signoff sim signoff/hembi.toml access --corner tt` found vclamp still at 0.54 to 0.70 V through the burst and the reads, since the bias charges the line with about 2 uA, and every read failed (sense-node difference about -4 mV, winner at the strobe 0.20 VDD, no read access figure). Not kept.
 
-With a common-gate clamp whose source moves by about half a volt each access, the line can be held only by its impedance, and both ways to lower it (current while the macro is awake, or capacitance that the bias must charge within the wake time) break another limit. vclamp_disturbance stays listed with 213 to 287 mV.
+A fourth run, for diagnosis only, put an ideal 16 pF capacitor on vclamp with the line started at 1.02 V and the power-down device xoffc tied off (scratch copy of the access deck, tt, with the column's inner nodes saved). Within each 50 ns row vclamp then moved by 2 to 11 mV. Over the whole run it drifted down from 0.98 to 0.87 V at about 5 mV every 50 ns, with or without accesses, because the start-up detector watches vclamp, found it already high and never started the beta multiplier, so the replica discharged the line at about 1.6 uA. The reads in that run had their bitlines at 0.28 V and a sense-node difference of 27 mV, so its rows say nothing about the circuit. What it does show is the size of the problem: roughly 16 pF on the line (about 2,000 um2 of MOS gate, by hand) brings the kick of each access to the 10 mV, and the bias, whose whole supply current is about 5.2 uA during the burst (4.28 pC over the 16 rows of the energy run below), cannot charge it within the wake time. Such a line would have to keep its charge between bursts (no discharge at power-down, the replica's resistor switched off), get a start-up detector that watches the multiplier's own current, and get a fast charger for a cold start that stops at the replica's level. This was not built.
+
+With a common-gate clamp whose source moves by about half a volt each access, the line can be held only by its impedance or by capacitance of that size, and the present bias can do neither within the wake time and the self-refresh budget. vclamp_disturbance stays listed with 213 to 287 mV.
 
 ## Reference wordline ahead of the row
 
 The access bench first drove the reference wordline straight from the timing block, while each row went through its NAND and driver. The reference line started its charge transfer earlier, and at the wordline's 50% point the bitline and reference line were up to 55 mV apart at tt. The reference wordline now goes through its own hembi_wldrv with sel tied high, so it rises with the row. The gap at tt fell to 18 mV (zero) and 33 mV (one). The rest is the one's charge already arriving at the 50% point, and vclamp moving.
+
+## Bitline and reference line apart when the wordline starts
+
+The access deck measures the two lines of column 0 where the wordline reaches 10% of VDD, before either cell conducts, and the CI run of e55d4a7 finds them 8.7, 4.1, 19.1, 11.9 and 8.4 mV apart at tt, ss_cold, sf_cold, ff_hot and fs_hot. A hand copy of that deck at tt with the column's inner nodes saved shows the lines still rising at about 30 mV/ns when the wordline starts, so any difference in load or starting charge between them shows as a gap. Two such differences were found:
+
+- The bitline carries the write driver's drains (PMOS W 2 and NMOS W 1, held off in a read) and the reference line has nothing in their place.
+- Between accesses each clamp's source and drain float at the level that the last read left. Before the zero read that follows a one, the bitline side sat at 0.53 V (source) and 0.77 V (drain) and the reference side at 0.39 V, and the isolation switch hands that charge to the line as sen rises. This is why the gap differs between the one and the zero read (0.9 and 8.7 mV at tt).
+
+Three changes were tried in scratch copies, each with `signoff sim signoff/hembi.toml access --corner C`, and none was kept:
+
+1. The write driver's drains copied onto the reference line (one off PMOS W 2 and two stacked off NMOS W 1, as the driver sits in a read): 3.7, 6.2, 13.1, 13.3 and 7.3 mV at tt, ss_cold, sf_cold, ff_hot and fs_hot. The worst corner improved from 19.1 to 13.3 mV, but ss_cold and ff_hot got worse and read_access_fast at ss_cold rose from 5.49 to 6.00 ns. With a single off NMOS in place of the stack, ff_hot gave 22.4 mV.
+2. The same with each clamp's source reset to ground with the bitlines: the clamps then conduct from the sense nodes into the reset while sen and blrst overlap, the bitlines reached 0.8 V (tt) and 1.27 V (ff_hot) at the wordline, and vclamp moved by over 1 V.
+3. The same with the two sources and the two clamp drains shorted to each other with the bitlines' reset in place of the ground reset: 14.0 mV at tt, 21.3 mV at ff_hot and 8.7 mV at sf_cold.
+
+So a load or charge change of a few femtofarads moves the gap by several millivolts either way at one corner or another, and trimming loads did not bring it under 10 mV at every corner. A longer settling time before the wordline was not tried. bitline_match stays listed with 19.1 mV.
+
+## Refresh burst energy over the plan's budget
+
+srf_power gives 2.15 uW at tt (CI run of e55d4a7), and the burst alone takes 188.2 pJ of it, where the plan's budget came to 96 to 106 pJ. To see where the charge goes, a copy of the access deck with the macro's supply branches split as in srf_power integrates each supply over its 16-row burst (430 to 1250 ns, tt, `signoff sim signoff/hembi.toml access --corner tt` on the copy). It gives 40.1 pC for the timing block, 27.0 pC for the array, 9.2 pC for the body drivers, 4.3 pC for the bias, 3.3 pC for the wordlines and 0.6 pC for the output latches, 151.9 pJ in all (srf_power's window also holds the reference wake and the sequencer). A second copy with each group of the timing block's devices on its own 0 V source (the groups add up to the block's supply) splits the block's 40.1 pC into 23.6 pC for the line drivers, 7.4 pC for the gate stages in front of them, 5.3 pC for the delay chain, 2.6 pC for the tap inverters and 1.2 pC for the rest. The drivers' charge is nearly all column load (sen 4.6, sae 4.9, pre_n 2.9, blrst 2.7, wde 2.5, drst 1.9, bpulse 1.8, wlen 1.8 and dwl 0.6 pC), and current flowing through a driver's PMOS and NMOS at once comes to only 0.9 pC over the burst. Summing a PMOS's drain current (@m...[id]) overstates its supply charge, because ngspice reports the current as positive also when the columns push a line above VDD and the charge flows back to the supply. The plan counted eight column control lines of about 40 fF (17 pJ); sen and sae each switch about 150 fF, and the drivers together take 42 pJ a burst. The bias draws about 5.2 uA through the burst (5 uA planned).
+
+Two attempts at the burst energy were made in scratch copies, with the same energy deck and `signoff sim signoff/hembi.toml access --corner C` for the rows. Neither was kept:
+
+1. Column sizes (drain and isolation switches W 1, tail W 2, header W 1, sae inverter at the minimum, precharge W 0.42). The burst fell by 11.1 pJ (array 27.0 to 24.9 pC, timing 40.1 to 36.2 pC), about 0.12 uW. Every row of the access deck was met at the five corners, and 30 offset samples at tt gave a sigma of 4.27 mV, but the stored one's sense signal at ff_hot fell from 137 to 105 mV against the 100 mV row, and bitline_match moved to 13.3 mV at fs_hot. Smaller switches and tail (W 0.42 and W 1, with or without the write driver and data select cut too) saved 14 to 20.5 pJ, and the two of those sets run at ff_hot gave 91 and 98 mV there. Halving the 64 um of switch gate on sen saved only 0.36 pC over the burst.
+2. Timing block (delay chain cut from 18 to 13 stages with longer gates, keeping every tap and its polarity, and smaller drivers and gate stages for pre_n, blrst, drst and bpulse). The block fell from 40.1 to 36.6 pC, 6.3 pJ on the burst, about 0.07 uW. At tt, ss_cold and ff_hot every access row that was met stayed met, but read access at ss_cold rose from 5.49 to 6.25 ns. Smaller sen, sae, wde and dwl drivers were also tried: sen at W 8 took the sense signal at tt to 92 mV, a smaller dwl driver let the reference wordline rise about 0.1 ns ahead of the row (bitline_match 35.9 mV at tt), and slower sae and wde edges moved the charge into crowbar current in the columns' own inverters (1.1 pC saved in all).
+
+The rest of the array's charge, about 98 fC a column and row, goes by hand to recharging the sense node (its 2 um2 latch NMOS gate is most of it), charging the bitline and reference line to the clamp level, the winner's dip in regeneration and the write-back. Sizes took off 6 to 11 pJ at a time, each at the cost of a margin, against the 88 pJ needed, so we expect that meeting 1.2 uW needs a change of architecture (fewer or lower-swing column control lines, a smaller sense node, a shorter reference wait), not sizes. srf_power stays listed.
 
 ## Long runs stopped inside the refresh burst
 
