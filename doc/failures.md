@@ -26,7 +26,14 @@ What remains comes from the bitline reset. A hand copy of that run, saving the c
 2. A bitline and reference-line reset to a fixed level near the clamp level instead of 0 V, tried in a single column around the sense amplifier (the offset deck's circuit without mismatch, a stored one, tt) with the reset level from an ideal source, so for diagnosis only. At 0.35 V the dip as sen rises went away (vclamp's lowest level 1.006 V against 0.979 V with the 0 V reset), the rise did not (highest 1.052 V in both), and the sense-node difference before sae fell from 186 mV to 67 mV, because the bitline then starts at or above its clamp level and the clamp no longer conducts the cell's charge. Not kept.
 3. Decoupling sized for 10 mV. The kick falls with the line's capacitance, so about 24 times the present line would be needed, and the 32 clamp gates alone hold about 0.5 pF of gate capacitance (W 4 by L 0.5 each, by hand). With a 70 by 70 um MIM (9.8 pF) on vclamp in a scratch copy, `signoff sim signoff/hembi.toml access --corner tt` found vclamp still at 0.54 to 0.70 V through the burst and the reads, since the bias charges the line with about 2 uA, and every read failed (sense-node difference about -4 mV, winner at the strobe 0.20 VDD, no read access figure). Not kept.
 
-A fourth run, for diagnosis only, put an ideal 16 pF capacitor on vclamp with the line started at 1.02 V and the power-down device xoffc tied off (scratch copy of the access deck, tt, with the column's inner nodes saved). Within each 50 ns row vclamp then moved by 2 to 11 mV. Over the whole run it drifted down from 0.98 to 0.87 V at about 5 mV every 50 ns, with or without accesses, because the start-up detector watches vclamp, found it already high and never started the beta multiplier, so the replica discharged the line at about 1.6 uA. The reads in that run had their bitlines at 0.28 V and a sense-node difference of 27 mV, so its rows say nothing about the circuit. What it does show is the size of the problem: roughly 16 pF on the line (about 2,000 um2 of MOS gate, by hand) brings the kick of each access to the 10 mV, and the bias, whose whole supply current is about 5.2 uA during the burst (4.28 pC over the 16 rows of the energy run below), cannot charge it within the wake time. Such a line would have to keep its charge between bursts (no discharge at power-down, the replica's resistor switched off), get a start-up detector that watches the multiplier's own current, and get a fast charger for a cold start that stops at the replica's level. This was not built.
+A fourth run, for diagnosis only, put an ideal 16 pF capacitor on vclamp with the line started at 1.02 V and the power-down device xoffc tied off (scratch copy of the access deck, tt, with the column's inner nodes saved). Within each 50 ns row vclamp then moved by 2 to 11 mV. Over the whole run it drifted down from 0.98 to 0.87 V at about 5 mV every 50 ns, with or without accesses, because the start-up detector watches vclamp, found it already high and never started the beta multiplier, so the replica discharged the line at about 1.6 uA. The reads in that run had their bitlines at 0.28 V and a sense-node difference of 27 mV, so its rows say nothing about the circuit. What it does show is the size of the problem: roughly 16 pF on the line (about 2,000 um2 of MOS gate, by hand) brings the kick of each access to the 10 mV, and the bias, whose whole supply current is about 5.2 uA during the burst (4.28 pC over the 16 rows of the energy run below), cannot charge it within the wake time. Such a line would have to keep its charge between bursts (no discharge at power-down, the replica's resistor switched off), get a start-up detector that watches the multiplier's own current, and get a fast charger for a cold start that stops at the replica's level.
+
+A fourth attempt, a first cut of that line, was then tried in a scratch copy of the bias block (access deck, tt), in two forms, and not kept:
+
+- 16 pF of NMOS gate (19 devices of W 10 by L 10) on vclamp, no power-down discharge, the replica's resistor switched off with ref_en, the start-up detector on vn, and a PMOS charger (W 2, L 0.5) that a comparator turns on while vclamp is below a second, separate replica. vclamp then moved by 50.9 mV peak to peak, but within each 50 ns row by only 2 to 5 mV. The rest was a slow drift from 1.174 to 1.124 V, because the charger ran while the second replica was still overshooting from the start-up kick and left the line about 0.11 V above that replica's settled level (1.062 V), which the bias removes only with a time constant of microseconds. Every other access row was met (read access 3.91 ns, sense signal 157 mV, bitline_match 4.4 mV, latch_restore 0.945).
+- The same with the comparator on the main replica's own node, so that no second replica is needed and the charger waits for the start-up kick to end: the comparator's output cannot fall below the replica's resistor node, which rises with vclamp, so the charger never turned off and vclamp ran up to 1.77 V.
+
+So a held, decoupled line does bring each access's kick under 10 mV at tt, and what is missing is a charger that stops at the line's final level within a few millivolts at every corner. The wake time, the reference start-up, the self-refresh energy and the held line's drift over a 91.6 us period were not run with it.
 
 With a common-gate clamp whose source moves by about half a volt each access, the line can be held only by its impedance or by capacitance of that size, and the present bias can do neither within the wake time and the self-refresh budget. vclamp_disturbance stays listed with 213 to 287 mV.
 
@@ -36,22 +43,22 @@ The access bench first drove the reference wordline straight from the timing blo
 
 ## Bitline and reference line apart when the wordline starts
 
-The access deck measures the two lines of column 0 where the wordline reaches 10% of VDD, before either cell conducts, and the CI run of e55d4a7 finds them 8.7, 4.1, 19.1, 11.9 and 8.4 mV apart at tt, ss_cold, sf_cold, ff_hot and fs_hot. A hand copy of that deck at tt with the column's inner nodes saved shows the lines still rising at about 30 mV/ns when the wordline starts, so any difference in load or starting charge between them shows as a gap. Two such differences were found:
+The access deck measures the two lines of column 0 where the wordline reaches 10% of VDD, before either cell conducts, and the CI run of e55d4a7 finds them 8.7, 4.1, 19.1, 11.9 and 8.4 mV apart at tt, ss_cold, sf_cold, ff_hot and fs_hot. A scratch copy of that deck at tt with the column's inner nodes saved shows the lines still rising at about 30 mV/ns when the wordline starts, so any difference in load or starting charge between them shows as a gap. Two such differences were found:
 
 - The bitline carries the write driver's drains (PMOS W 2 and NMOS W 1, held off in a read) and the reference line has nothing in their place.
 - Between accesses each clamp's source and drain float at the level that the last read left. Before the zero read that follows a one, the bitline side sat at 0.53 V (source) and 0.77 V (drain) and the reference side at 0.39 V, and the isolation switch hands that charge to the line as sen rises. This is why the gap differs between the one and the zero read (0.9 and 8.7 mV at tt).
 
 Three changes were tried in scratch copies, each with `signoff sim signoff/hembi.toml access --corner C`, and none was kept:
 
-1. The write driver's drains copied onto the reference line (one off PMOS W 2 and two stacked off NMOS W 1, as the driver sits in a read): 3.7, 6.2, 13.1, 13.3 and 7.3 mV at tt, ss_cold, sf_cold, ff_hot and fs_hot. The worst corner improved from 19.1 to 13.3 mV, but ss_cold and ff_hot got worse and read_access_fast at ss_cold rose from 5.49 to 6.00 ns. With a single off NMOS in place of the stack, ff_hot gave 22.4 mV.
-2. The same with each clamp's source reset to ground with the bitlines: the clamps then conduct from the sense nodes into the reset while sen and blrst overlap, the bitlines reached 0.8 V (tt) and 1.27 V (ff_hot) at the wordline, and vclamp moved by over 1 V.
+1. The write driver's drains copied onto the reference line (one off PMOS W 2 and two stacked off NMOS W 1, as the driver sits in a read): 3.7, 6.2, 13.1, 13.3 and 7.3 mV at tt, ss_cold, sf_cold, ff_hot and fs_hot. The worst corner improved from 19.1 to 13.3 mV, but ss_cold and ff_hot got worse and read access at ss_cold rose from 5.49 to 6.00 ns. With a single off NMOS in place of the stack, ff_hot gave 22.4 mV.
+2. The same with each clamp's source reset to ground with the bitlines: the bitlines reached 0.8 V (tt) and 1.27 V (ff_hot) at the wordline, and vclamp moved by over 1 V. Why was not looked into.
 3. The same with the two sources and the two clamp drains shorted to each other with the bitlines' reset in place of the ground reset: 14.0 mV at tt, 21.3 mV at ff_hot and 8.7 mV at sf_cold.
 
 So a load or charge change of a few femtofarads moves the gap by several millivolts either way at one corner or another, and trimming loads did not bring it under 10 mV at every corner. A longer settling time before the wordline was not tried. bitline_match stays listed with 19.1 mV.
 
 ## Refresh burst energy over the plan's budget
 
-srf_power gives 2.15 uW at tt (CI run of e55d4a7), and the burst alone takes 188.2 pJ of it, where the plan's budget came to 96 to 106 pJ. To see where the charge goes, a copy of the access deck with the macro's supply branches split as in srf_power integrates each supply over its 16-row burst (430 to 1250 ns, tt, `signoff sim signoff/hembi.toml access --corner tt` on the copy). It gives 40.1 pC for the timing block, 27.0 pC for the array, 9.2 pC for the body drivers, 4.3 pC for the bias, 3.3 pC for the wordlines and 0.6 pC for the output latches, 151.9 pJ in all (srf_power's window also holds the reference wake and the sequencer). A second copy with each group of the timing block's devices on its own 0 V source (the groups add up to the block's supply) splits the block's 40.1 pC into 23.6 pC for the line drivers, 7.4 pC for the gate stages in front of them, 5.3 pC for the delay chain, 2.6 pC for the tap inverters and 1.2 pC for the rest. The drivers' charge is nearly all column load (sen 4.6, sae 4.9, pre_n 2.9, blrst 2.7, wde 2.5, drst 1.9, bpulse 1.8, wlen 1.8 and dwl 0.6 pC), and current flowing through a driver's PMOS and NMOS at once comes to only 0.9 pC over the burst. Summing a PMOS's drain current (@m...[id]) overstates its supply charge, because ngspice reports the current as positive also when the columns push a line above VDD and the charge flows back to the supply. The plan counted eight column control lines of about 40 fF (17 pJ); sen and sae each switch about 150 fF, and the drivers together take 42 pJ a burst. The bias draws about 5.2 uA through the burst (5 uA planned).
+srf_power gives 2.15 uW at tt (CI run of e55d4a7), and the burst alone takes 188.2 pJ of it, where the plan's budget came to 96 to 106 pJ. To see where the charge goes, a copy of the access deck with the macro's supply branches split as in srf_power integrates each supply over its 16-row burst (430 to 1250 ns, tt, `signoff sim signoff/hembi.toml access --corner tt` on the copy). It gives 40.1 pC for the timing block, 27.0 pC for the array, 9.2 pC for the body drivers, 4.3 pC for the bias, 3.3 pC for the wordlines and 0.6 pC for the output latches, 151.9 pJ in all (srf_power's window also holds the reference wake and the sequencer). A second copy with each group of the timing block's devices on its own 0 V source (the groups add up to the block's supply) splits the block's 40.1 pC into 23.6 pC for the line drivers, 7.4 pC for the gate stages in front of them, 5.3 pC for the delay chain, 2.6 pC for the tap inverters and 1.2 pC for the rest. The drivers' charge is nearly all column load (sen 4.6, sae 4.9, pre_n 2.9, blrst 2.7, wde 2.5, drst 1.9, bpulse 1.8, wlen 1.8 and dwl 0.6 pC), and current flowing through a driver's PMOS and NMOS at once comes to only 0.9 pC over the burst. Summing a PMOS's drain current (@m...[id]) overstates its supply charge, because ngspice reports the current as positive also when the columns push a line above VDD and the charge flows back to the supply (a two-transistor test deck shows 1.44 pC through the PMOS and none from the supply). The plan counted eight column control lines of about 40 fF (17 pJ); sen and sae each switch about 150 fF, and the drivers together take 42 pJ a burst. The bias draws about 5.2 uA through the burst (5 uA planned).
 
 Two attempts at the burst energy were made in scratch copies, with the same energy deck and `signoff sim signoff/hembi.toml access --corner C` for the rows. Neither was kept:
 
