@@ -24,7 +24,7 @@ Each column has a clamped-bitline current sense amplifier. A common-gate clamp o
 
 ## Results
 
-All figures are from the schematic (transistor level, estimated wire loads); nothing is drawn or extracted yet. They come from the clean-clone `.ci/run` of commit e55d4a7 on an 8-core machine (signoff ran eight simulations at a time), read from its run logs. The clean-clone runs of e6a4370 and 087f54b, which keep its netlists and decks, printed the same figures. The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
+All figures are from the schematic (transistor level, estimated wire loads); nothing is drawn or extracted yet. They come from the clean-clone `.ci/run` of commit e55d4a7 on an 8-core machine (signoff ran eight simulations at a time), read from its run logs. The clean-clone runs of e6a4370, 087f54b and df89650, which keep its netlists and decks, printed the same figures. The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -48,7 +48,7 @@ All figures are from the schematic (transistor level, estimated wire loads); not
 
 The winning sense node still dips to 0.84 to 0.99 V just after sae (winner_min_v); the strobe waits until it is back, which latch_restore holds. Figures for the design review findings are in doc/design_review.rst, and the runs behind the sense-path changes and the attempts at the missed rows are in doc/failures.md. `make crossings` ran on commit 2c37c22, whose netlists and decks e55d4a7 keeps (doc/crossings.md): refstart and offset meet every row at the three crossings, and access meets every locked row there but the stretch read_access_fast at ss, 0 C, 1.62 V with res and cap low (5.43 ns against 5 ns), while bitline_match (15.4 mV at ff, 70 C, 1.98 V with res and cap high) and vclamp_disturbance miss as they do at the corners.
 
-CI time: the clean-clone `.ci/run` of e6a4370 on this 8-core machine took 48.7 minutes of wall time and 176 CPU-minutes (GNU time, nothing else running) and ended SIGNOFF OPEN for both configurations, with the planted fault caught. By bench, summing each run's wall time from its folder (eight runs shared the eight cores): macro_patterns 64, srf_power 33, access 25, offset 19, retention 15, macro_srf 14, wake 7 and refstart under 1 CPU-minute. signoff starts srf_power about 15 minutes into the run, after the other benches, so it sets the wall time. The run of e55d4a7 took 57.3 minutes and 258 CPU-minutes, and the run of 087f54b 59.7 minutes and 232 CPU-minutes with one access simulation of ours beside it for most of its first 26 minutes. The total is over the aim of 150 CPU-minutes, and by the sum a 2-core machine would take about 90 minutes, which was not run; ci_time in signoff/pending lists it.
+CI time: the clean-clone `.ci/run` of df89650 on this 8-core machine took 56.3 minutes of wall time and 230 CPU-minutes (GNU time, nothing else running) and ended SIGNOFF OPEN for both configurations, with the planted fault caught and every figure as in the run of e55d4a7. By bench, summing each run's wall time from its folder (eight runs shared the eight cores): macro_patterns 89, srf_power 35, access 33, retention 21, offset 19, macro_srf 18, wake 12 and refstart under 1 CPU-minute. signoff starts srf_power after the other benches, 15 to 20 minutes into the run, so it sets the wall time. Runs of the same netlists and decks have spread widely on this machine: 258 CPU-minutes for e55d4a7, 176 for e6a4370 and 232 for 087f54b (with one access simulation of ours beside it). The total is over the aim of 150 CPU-minutes, and by the sum a 2-core machine would take 90 to 130 minutes, which was not run; ci_time in signoff/pending lists it.
 
 ## Use
 

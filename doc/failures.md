@@ -58,7 +58,7 @@ So a load or charge change of a few femtofarads moves the gap by several millivo
 
 ## Refresh burst energy over the plan's budget
 
-srf_power gives 2.15 uW at tt (CI run of e55d4a7), and the burst alone takes 188.2 pJ of it, where the plan's budget came to 96 to 106 pJ. To see where the charge goes, a copy of the access deck with the macro's supply branches split as in srf_power integrates each supply over its 16-row burst (430 to 1250 ns, tt, `signoff sim signoff/hembi.toml access --corner tt` on the copy). It gives 40.1 pC for the timing block, 27.0 pC for the array, 9.2 pC for the body drivers, 4.3 pC for the bias, 3.3 pC for the wordlines and 0.6 pC for the output latches, 151.9 pJ in all (srf_power's window also holds the reference wake and the sequencer). A second copy with each group of the timing block's devices on its own 0 V source (the groups add up to the block's supply) splits the block's 40.1 pC into 23.6 pC for the line drivers, 7.4 pC for the gate stages in front of them, 5.3 pC for the delay chain, 2.6 pC for the tap inverters and 1.2 pC for the rest. The drivers' charge is nearly all column load (sen 4.6, sae 4.9, pre_n 2.9, blrst 2.7, wde 2.5, drst 1.9, bpulse 1.8, wlen 1.8 and dwl 0.6 pC), and current flowing through a driver's PMOS and NMOS at once comes to only 0.9 pC over the burst. Summing a PMOS's drain current (@m...[id]) overstates its supply charge, because ngspice reports the current as positive also when the columns push a line above VDD and the charge flows back to the supply (a two-transistor test deck shows 1.44 pC through the PMOS and none from the supply). The plan counted eight column control lines of about 40 fF (17 pJ); sen and sae each switch about 150 fF, and the drivers together take 42 pJ a burst. The bias draws about 5.2 uA through the burst (5 uA planned).
+srf_power gives 2.15 uW at tt (CI run of e55d4a7), and the burst alone takes 188.2 pJ of it, where the plan's budget came to 96 to 106 pJ. To see where the charge goes, a copy of the access deck with the macro's supply branches split as in srf_power integrates each supply over its 16-row burst (430 to 1250 ns, tt, `signoff sim signoff/hembi.toml access --corner tt` on the copy). It gives 40.1 pC for the timing block, 27.0 pC for the array, 9.2 pC for the body drivers, 4.3 pC for the bias, 3.3 pC for the wordlines and 0.6 pC for the output latches, 151.9 pJ in all (srf_power's window also holds the reference wake and the sequencer). A second copy with each group of the timing block's devices on its own 0 V source (the groups add up to the block's supply) splits the block's 40.1 pC into 23.6 pC for the line drivers, 7.4 pC for the gate stages in front of them, 5.3 pC for the delay chain, 2.6 pC for the tap inverters and 1.2 pC for the rest. The drivers' charge is nearly all column load (sen 4.6, sae 4.9, pre_n 2.9, blrst 2.7, wde 2.5, drst 1.9, bpulse 1.8, wlen 1.8 and dwl 0.6 pC), and current flowing through a driver's PMOS and NMOS at once comes to only 0.9 pC over the burst. Summing a PMOS's drain current (@m...[id]) overstates its supply charge, because ngspice reports the current as positive also when the columns push a line above VDD and the charge flows back to the supply (in a two-transistor scratch deck, not kept, a PMOS holding a node coupled to a square wave summed to 1.44 pC while its supply gave none). The plan counted eight column control lines of about 40 fF (17 pJ); sen and sae each switch about 150 fF, and the drivers together take 42 pJ a burst. The bias draws about 5.2 uA through the burst (5 uA planned).
 
 Two attempts at the burst energy were made in scratch copies, with the same energy deck and `signoff sim signoff/hembi.toml access --corner C` for the rows. Neither was kept:
 
