@@ -48,7 +48,7 @@ All figures are from the schematic (transistor level, estimated wire loads); not
 
 The winning sense node still dips to 0.84 to 0.99 V just after sae (winner_min_v); the strobe waits until it is back, which latch_restore holds. Figures for the design review findings are in doc/design_review.rst, and the runs behind the sense-path changes and the attempts at the missed rows are in doc/failures.md. `make crossings` ran on commit 2c37c22, whose netlists and decks e55d4a7 keeps (doc/crossings.md): refstart and offset meet every row at the three crossings, and access meets every locked row there but the stretch read_access_fast at ss, 0 C, 1.62 V with res and cap low (5.43 ns against 5 ns), while bitline_match (15.4 mV at ff, 70 C, 1.98 V with res and cap high) and vclamp_disturbance miss as they do at the corners.
 
-CI time: the clean-clone `.ci/run` of df89650 on this 8-core machine took 56.3 minutes of wall time and 230 CPU-minutes (GNU time, nothing else running) and ended SIGNOFF OPEN for both configurations, with the planted fault caught and every figure as in the run of e55d4a7. By bench, summing each run's wall time from its folder (eight runs shared the eight cores): macro_patterns 89, srf_power 35, access 33, retention 21, offset 19, macro_srf 18, wake 12 and refstart under 1 CPU-minute. signoff starts srf_power after the other benches, 15 to 20 minutes into the run, so it sets the wall time. Runs of the same netlists and decks have spread widely on this machine: 258 CPU-minutes for e55d4a7, 176 for e6a4370 and 232 for 087f54b (with one access simulation of ours beside it). The total is over the aim of 150 CPU-minutes, and by the sum a 2-core machine would take 90 to 130 minutes, which was not run; ci_time in signoff/pending lists it.
+CI time: the clean-clone `.ci/run` of df89650 on this 8-core machine took 56.3 minutes of wall time and 230 CPU-minutes (GNU time, nothing else running) and ended SIGNOFF OPEN for both configurations, with the planted fault caught and every figure as in the run of e55d4a7. By bench, summing each run's wall time from its folder (eight runs shared the eight cores): macro_patterns 89, srf_power 35, access 33, retention 21, offset 19, macro_srf 18, wake 12 and refstart under 1 CPU-minute. signoff starts srf_power after the other benches, 15 to 24 minutes into the run, so it sets the wall time. Runs of the same netlists and decks have spread widely on this machine: 258 CPU-minutes for e55d4a7, 176 for e6a4370 and 232 for 087f54b (with one access simulation of ours beside it). The total is over the aim of 150 CPU-minutes, and by the sum a 2-core machine would take 90 to 130 minutes, which was not run; ci_time in signoff/pending lists it.
 
 ## Use
 

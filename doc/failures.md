@@ -26,11 +26,11 @@ What remains comes from the bitline reset. A hand copy of that run, saving the c
 2. A bitline and reference-line reset to a fixed level near the clamp level instead of 0 V, tried in a single column around the sense amplifier (the offset deck's circuit without mismatch, a stored one, tt) with the reset level from an ideal source, so for diagnosis only. At 0.35 V the dip as sen rises went away (vclamp's lowest level 1.006 V against 0.979 V with the 0 V reset), the rise did not (highest 1.052 V in both), and the sense-node difference before sae fell from 186 mV to 67 mV, because the bitline then starts at or above its clamp level and the clamp no longer conducts the cell's charge. Not kept.
 3. Decoupling sized for 10 mV. The kick falls with the line's capacitance, so about 24 times the present line would be needed, and the 32 clamp gates alone hold about 0.5 pF of gate capacitance (W 4 by L 0.5 each, by hand). With a 70 by 70 um MIM (9.8 pF) on vclamp in a scratch copy, `signoff sim signoff/hembi.toml access --corner tt` found vclamp still at 0.54 to 0.70 V through the burst and the reads, since the bias charges the line with about 2 uA, and every read failed (sense-node difference about -4 mV, winner at the strobe 0.20 VDD, no read access figure). Not kept.
 
-A fourth run, for diagnosis only, put an ideal 16 pF capacitor on vclamp with the line started at 1.02 V and the power-down device xoffc tied off (scratch copy of the access deck, tt, with the column's inner nodes saved). Within each 50 ns row vclamp then moved by 2 to 11 mV. Over the whole run it drifted down from 0.98 to 0.87 V at about 5 mV every 50 ns, with or without accesses, because the start-up detector watches vclamp, found it already high and never started the beta multiplier, so the replica discharged the line at about 1.6 uA. The reads in that run had their bitlines at 0.28 V and a sense-node difference of 27 mV, so its rows say nothing about the circuit. What it does show is the size of the problem: roughly 16 pF on the line (about 2,000 um2 of MOS gate, by hand) brings the kick of each access to the 10 mV, and the bias, whose whole supply current is about 5.2 uA during the burst (4.28 pC over the 16 rows of the energy run below), cannot charge it within the wake time. Such a line would have to keep its charge between bursts (no discharge at power-down, the replica's resistor switched off), get a start-up detector that watches the multiplier's own current, and get a fast charger for a cold start that stops at the replica's level.
+A diagnosis run, not an attempt, put an ideal 16 pF capacitor on vclamp with the line started at 1.02 V and the power-down device xoffc tied off (scratch copy of the access deck, tt, with the column's inner nodes saved). Within each 50 ns row vclamp then moved by 2 to 11 mV, the drift below included. Over the whole run it drifted down from 0.98 to 0.87 V at about 5 mV every 50 ns, with or without accesses, because the start-up detector watches vclamp, found it already high and never started the beta multiplier, so the replica discharged the line at about 1.6 uA. The reads in that run had their bitlines at 0.28 V and a sense-node difference of 27 mV, so its rows say nothing about the circuit. What it does show is the size of the problem: roughly 16 pF on the line (about 2,000 um2 of MOS gate, by hand) brings the kick of each access to the 10 mV at tt, and the bias, whose whole supply current is about 5.2 uA during the burst (4.28 pC over the 16 rows of the energy run below), cannot charge it within the wake time. Such a line would have to keep its charge between bursts (no discharge at power-down, the replica's resistor switched off), get a start-up detector that watches the multiplier's own current, and get a fast charger for a cold start that stops at the replica's level.
 
 A fourth attempt, a first cut of that line, was then tried in a scratch copy of the bias block (access deck, tt), in two forms, and not kept:
 
-- 16 pF of NMOS gate (19 devices of W 10 by L 10) on vclamp, no power-down discharge, the replica's resistor switched off with ref_en, the start-up detector on vn, and a PMOS charger (W 2, L 0.5) that a comparator turns on while vclamp is below a second, separate replica. vclamp then moved by 50.9 mV peak to peak, but within each 50 ns row by only 2 to 5 mV. The rest was a slow drift from 1.174 to 1.124 V, because the charger ran while the second replica was still overshooting from the start-up kick and left the line about 0.11 V above that replica's settled level (1.062 V), which the bias removes only with a time constant of microseconds. Every other access row was met (read access 3.91 ns, sense signal 157 mV, bitline_match 4.4 mV, latch_restore 0.945).
+- 16 pF of NMOS gate (19 devices of W 10 by L 10) on vclamp, no power-down discharge, the replica's resistor switched off with ref_en, the start-up detector on vn, and a PMOS charger (W 2, L 0.5) that a comparator turns on while vclamp is below a second, separate replica. vclamp then moved by 50.9 mV peak to peak, but within each 50 ns row by only 2 to 5 mV, drift included. The rest was a slow drift from 1.174 to 1.124 V, because the charger ran while the second replica was still overshooting from the start-up kick and left the line about 0.11 V above that replica's settled level (1.062 V), which the bias removes only with a time constant of about 2 us (from the drift rate). Every other access row was met (read access 3.91 ns, sense signal 157 mV, bitline_match 4.4 mV, latch_restore 0.945).
 - The same with the comparator on the main replica's own node, so that no second replica is needed and the charger waits for the start-up kick to end: the comparator's output cannot fall below the replica's resistor node, which rises with vclamp, so the charger never turned off and vclamp ran up to 1.77 V.
 
 So a held, decoupled line does bring each access's kick under 10 mV at tt, and what is missing is a charger that stops at the line's final level within a few millivolts at every corner. The wake time, the reference start-up, the self-refresh energy and the held line's drift over a 91.6 us period were not run with it.
@@ -62,10 +62,10 @@ srf_power gives 2.15 uW at tt (CI run of e55d4a7), and the burst alone takes 188
 
 Two attempts at the burst energy were made in scratch copies, with the same energy deck and `signoff sim signoff/hembi.toml access --corner C` for the rows. Neither was kept:
 
-1. Column sizes (drain and isolation switches W 1, tail W 2, header W 1, sae inverter at the minimum, precharge W 0.42). The burst fell by 11.1 pJ (array 27.0 to 24.9 pC, timing 40.1 to 36.2 pC), about 0.12 uW. Every row of the access deck was met at the five corners, and 30 offset samples at tt gave a sigma of 4.27 mV, but the stored one's sense signal at ff_hot fell from 137 to 105 mV against the 100 mV row, and bitline_match moved to 13.3 mV at fs_hot. Smaller switches and tail (W 0.42 and W 1, with or without the write driver and data select cut too) saved 14 to 20.5 pJ, and the two of those sets run at ff_hot gave 91 and 98 mV there. Halving the 64 um of switch gate on sen saved only 0.36 pC over the burst.
+1. Column sizes (drain and isolation switches W 1, tail W 2, header W 1, sae inverter at the minimum, precharge W 0.42). The burst fell by 11.1 pJ (array 27.0 to 24.9 pC, timing 40.1 to 36.2 pC), about 0.12 uW. The locked access rows and sense_signal, latch_restore and the body rows were met at the five corners, and 30 offset samples at tt gave a sigma of 4.27 mV, but the stored one's sense signal at ff_hot fell from 137 to 105 mV against the 100 mV row, and bitline_match moved to 13.3 mV at fs_hot. Smaller switches and tail (W 0.42 and W 1, with or without the write driver and data select cut too) saved 14 to 20.5 pJ, and the two of those sets run at ff_hot gave 91 and 98 mV there. Halving the 64 um of switch gate on sen saved only 0.36 pC over the burst.
 2. Timing block (delay chain cut from 18 to 13 stages with longer gates, keeping every tap and its polarity, and smaller drivers and gate stages for pre_n, blrst, drst and bpulse). The block fell from 40.1 to 36.6 pC, 6.3 pJ on the burst, about 0.07 uW. At tt, ss_cold and ff_hot every access row that was met stayed met, but read access at ss_cold rose from 5.49 to 6.25 ns. Smaller sen, sae, wde and dwl drivers were also tried: sen at W 8 took the sense signal at tt to 92 mV, a smaller dwl driver let the reference wordline rise about 0.1 ns ahead of the row (bitline_match 35.9 mV at tt), and slower sae and wde edges moved the charge into crowbar current in the columns' own inverters (1.1 pC saved in all).
 
-The rest of the array's charge, about 98 fC a column and row, goes by hand to recharging the sense node (its 2 um2 latch NMOS gate is most of it), charging the bitline and reference line to the clamp level, the winner's dip in regeneration and the write-back. Sizes took off 6 to 11 pJ at a time, each at the cost of a margin, against the 88 pJ needed, so we expect that meeting 1.2 uW needs a change of architecture (fewer or lower-swing column control lines, a smaller sense node, a shorter reference wait), not sizes. srf_power stays listed.
+The array's charge, about 0.1 pC a column and row, goes by hand to recharging the sense node (its 2 um2 latch NMOS gate is most of it), charging the bitline and reference line to the clamp level, the winner's dip in regeneration and the write-back. Sizes that kept the rows took off 6 to 11 pJ at a time, each at the cost of a margin, against the 88 pJ needed, so we expect that meeting 1.2 uW needs a change of architecture (fewer or lower-swing column control lines, a smaller sense node, a shorter reference wait), not sizes. srf_power stays listed.
 
 ## Long runs stopped inside the refresh burst
 
