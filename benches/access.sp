@@ -111,8 +111,8 @@ cpin15 dout15 0 20f
 .control
 set num_threads=1
 save v(vdd) v(clk) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.vclamp) v(xmacro.sae) v(xmacro.strobe) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-save v(xmacro.xcolumn0.bl) v(xmacro.xcolumn0.blr) v(xmacro.d0) v(xmacro.db0) v(xmacro.xcolumn0.body) v(xmacro.xcolumn15.body)
-save @m.xmacro.xcolumn0.xsa.xlatch.msky130_fd_pr__nfet_01v8[ibs] @m.xmacro.xcolumn0.xsa.xlatchb.msky130_fd_pr__nfet_01v8[ibs]
+save v(xmacro.xcolumn0.bl) v(xmacro.xcolumn0.blr) v(xmacro.xcolumn0.d) v(xmacro.xcolumn0.db) v(xmacro.xcolumn0.q) v(xmacro.xcolumn0.qb) v(xmacro.xcolumn0.body) v(xmacro.xcolumn15.body)
+save @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[ibs] @m.xmacro.xcolumn0.xsa.xinput.msky130_fd_pr__nfet_01v8[ibs] @m.xmacro.xcolumn0.xsa.xinputb.msky130_fd_pr__nfet_01v8[ibs]
 save @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[id]
 tran 20p 1.55u 0 1n
 
@@ -151,38 +151,53 @@ meas tran blrzerostart find v(xmacro.xcolumn0.blr) at=$&wlzerostart
 meas tran saeone when v(xmacro.sae)=$&vh rise=1 td=$&tone
 meas tran saezero when v(xmacro.sae)=$&vh rise=1 td=$&tzero
 let before = saeone - 50e-12
-meas tran done find v(xmacro.d0) at=$&before
-meas tran dbone find v(xmacro.db0) at=$&before
+meas tran done find v(xmacro.xcolumn0.d) at=$&before
+meas tran dbone find v(xmacro.xcolumn0.db) at=$&before
 let before = saezero - 50e-12
-meas tran dzero find v(xmacro.d0) at=$&before
-meas tran dbzero find v(xmacro.db0) at=$&before
+meas tran dzero find v(xmacro.xcolumn0.d) at=$&before
+meas tran dbzero find v(xmacro.xcolumn0.db) at=$&before
 meas tran strobeone when v(xmacro.strobe)=$&vh rise=1 td=$&tone
 meas tran strobezero when v(xmacro.strobe)=$&vh rise=1 td=$&tzero
-meas tran dsone find v(xmacro.d0) at=$&strobeone
-meas tran dbsone find v(xmacro.db0) at=$&strobeone
-meas tran dszero find v(xmacro.d0) at=$&strobezero
-meas tran dbszero find v(xmacro.db0) at=$&strobezero
+meas tran qsone find v(xmacro.xcolumn0.q) at=$&strobeone
+meas tran qbsone find v(xmacro.xcolumn0.qb) at=$&strobeone
+meas tran qszero find v(xmacro.xcolumn0.q) at=$&strobezero
+meas tran qbszero find v(xmacro.xcolumn0.qb) at=$&strobezero
 
 * WINNER THROUGH REGENERATION
-* d0 wins the one read and db0 the zero read. The window runs from sae to the next cycle.
-let after = tone + 50e-9
-meas tran winone min v(xmacro.d0) from=$&saeone to=$&after
-let after = tzero + 50e-9
-meas tran winzero min v(xmacro.db0) from=$&saezero to=$&after
+* q wins the one read and qb the zero read. The window runs from sae to the strobe.
+meas tran winone min v(xmacro.xcolumn0.q) from=$&saeone to=$&strobeone
+meas tran winzero min v(xmacro.xcolumn0.qb) from=$&saezero to=$&strobezero
+
+* STROBE AGAINST LATCH RESET
+* The StrongARM resets q and qb as soon as sae falls, so the strobe must have fallen first in
+* every read.
+let gaps = vector(4)
+let k = 0
+while k < 4
+  let tk = read_starts[k]
+  meas tran strobefall when v(xmacro.strobe)=$&vh fall=1 td=$&tk
+  meas tran saefall when v(xmacro.sae)=$&vh fall=1 td=$&tk
+  let gaps[k] = saefall - strobefall
+  let k = k + 1
+end
 
 * BODY PULSE, READS AND BURST
+* The well holds the tail, the input pair and the cross pair. The tail's source is at ground and
+* the input pair's at the tail node, so these carry the largest body-to-source bias.
 let tfrom = t0 + 2*50e-9
 let tto = t0 + 6*50e-9
 let tburstend = tburst + 16*50e-9
 meas tran body0 max v(xmacro.xcolumn0.body) from=$&tfrom to=$&tto
 meas tran body15 max v(xmacro.xcolumn15.body) from=$&tfrom to=$&tto
-meas tran ibs0 max @m.xmacro.xcolumn0.xsa.xlatch.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
-meas tran ibs1 max @m.xmacro.xcolumn0.xsa.xlatchb.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
+meas tran ibs0 max @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
+meas tran ibs1 max @m.xmacro.xcolumn0.xsa.xinput.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
+meas tran ibs2 max @m.xmacro.xcolumn0.xsa.xinputb.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
 meas tran itail max @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[id] from=$&tfrom to=$&tto
 meas tran burst0 max v(xmacro.xcolumn0.body) from=$&tburst to=$&tburstend
 meas tran burst15 max v(xmacro.xcolumn15.body) from=$&tburst to=$&tburstend
-meas tran burstibs0 max @m.xmacro.xcolumn0.xsa.xlatch.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
-meas tran burstibs1 max @m.xmacro.xcolumn0.xsa.xlatchb.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
+meas tran burstibs0 max @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
+meas tran burstibs1 max @m.xmacro.xcolumn0.xsa.xinput.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
+meas tran burstibs2 max @m.xmacro.xcolumn0.xsa.xinputb.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
 meas tran burstitail max @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[id] from=$&tburst to=$&tburstend
 meas tran vclmax max v(xmacro.vclamp) from=$&tburst to=$&tto
 meas tran vclmin min v(xmacro.vclamp) from=$&tburst to=$&tto
@@ -209,20 +224,21 @@ let body_peak_v = max(body_read_v, body_burst_v)
 echo "body_read_v = $&body_read_v"
 echo "body_burst_v = $&body_burst_v"
 echo "body_peak_v = $&body_peak_v"
-let junction_read_pct = 100*max(ibs0, ibs1)/itail
-let junction_burst_pct = 100*max(burstibs0, burstibs1)/burstitail
+let junction_read_pct = 100*max(ibs0, max(ibs1, ibs2))/itail
+let junction_burst_pct = 100*max(burstibs0, max(burstibs1, burstibs2))/burstitail
 let junction_pct = max(junction_read_pct, junction_burst_pct)
 echo "junction_read_pct = $&junction_read_pct"
 echo "junction_burst_pct = $&junction_burst_pct"
 echo "junction_pct = $&junction_pct"
 let dd_one_mv = 1000*(done - dbone)
 let dd_zero_mv = 1000*(dzero - dbzero)
-let dd_strobe_one_mv = 1000*(dsone - dbsone)
-let dd_strobe_zero_mv = 1000*(dszero - dbszero)
+let q_strobe_one_mv = 1000*(qsone - qbsone)
+let q_strobe_zero_mv = 1000*(qszero - qbszero)
 let vclamp_disturb_mv = 1000*(vclmax - vclmin)
 let winner_min_v = min(winone, winzero)
 let dd_min_mv = min(dd_one_mv, -dd_zero_mv)
-let winner_strobe_frac = min(dsone, dbszero)/v(vdd)[0]
+let winner_strobe_frac = min(qsone, qbszero)/v(vdd)[0]
+let strobe_reset_gap_ns = 1e9*vecmin(gaps)
 let vclamp_start_spread_mv = 1000*(vecmax(vstarts) - vecmin(vstarts))
 echo "bl_one_v = $&bl_one_v"
 echo "blr_one_v = $&blr_one_v"
@@ -237,10 +253,11 @@ echo "line_gap_mv = $&line_gap_mv"
 echo "dd_one_mv = $&dd_one_mv"
 echo "dd_zero_mv = $&dd_zero_mv"
 echo "dd_min_mv = $&dd_min_mv"
-echo "dd_strobe_one_mv = $&dd_strobe_one_mv"
-echo "dd_strobe_zero_mv = $&dd_strobe_zero_mv"
+echo "q_strobe_one_mv = $&q_strobe_one_mv"
+echo "q_strobe_zero_mv = $&q_strobe_zero_mv"
 echo "winner_min_v = $&winner_min_v"
 echo "winner_strobe_frac = $&winner_strobe_frac"
+echo "strobe_reset_gap_ns = $&strobe_reset_gap_ns"
 echo "vclamp_disturb_mv = $&vclamp_disturb_mv"
 echo "vclamp_start_spread_mv = $&vclamp_start_spread_mv"
 .endc

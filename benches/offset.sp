@@ -30,7 +30,7 @@ vact act_src 0 pwl(0 0 {start+0.5n} 0 {start+0.5n+edge} {vdd} {start+50.5n} {vdd
 xactbuf act_src vss vss vdd vdd act sky130_fd_sc_hd__buf_2
 vref ref_src 0 pwl(0 0 10n 0 {10n+edge} {vdd})
 xrefbuf ref_src vss vss vdd vdd ref_en sky130_fd_sc_hd__buf_2
-xtiming clk act vss vss wlen dwl drst pre_n sen sae bpulse strobe wde blrst vdd vss hembi_timing
+xtiming clk act vss vss wlen dwl pre_n sen sae bpulse strobe wde blrst vdd vss hembi_timing
 xbias ref_en vclamp vdd vss hembi_bias
 
 * BITLINE WITH THE TEST CELL
@@ -61,11 +61,17 @@ xrefreset blr blrst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 cblr blr vss 10f
 
 * SENSE AMPLIFIER
-xsa bl blr d db body vclamp sen sae vdd vss hembi_sa
+xsa bl blr d db q qb body vclamp sen sae vdd vss hembi_sa
 xpre d db pre_n vdd hembi_pre
 xbody body bpulse vdd vss hembi_bodydrv
-xloadd d vss vss vdd vdd loadd sky130_fd_sc_hd__inv_1 $ output latch input, one gate on each node
-xloaddb db vss vss vdd vdd loaddb sky130_fd_sc_hd__inv_1
+cd d vss 1f $ sense node wire, as in the column
+cdb db vss 1f
+
+* LATCH OUTPUT INVERTERS, AS IN THE COLUMN
+xonep one qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xonen one qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzerop zero q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xzeron zero q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * STORAGE PRESET
 vpreset preset 0 pwl(0 {vdd} 150n {vdd} {150n+edge} 0)
@@ -76,7 +82,7 @@ xsetother xother.storage preset otherlevel vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 
 .control
 set num_threads=1
-save v(vdd) v(d) v(db) v(sae) v(xtest.storage) v(xother.storage)
+save v(vdd) v(d) v(db) v(q) v(qb) v(sae) v(xtest.storage) v(xother.storage)
 let tend = 240e-9
 let tdecide = 220e-9
 
@@ -85,15 +91,19 @@ let high = 0.04
 let steps = 8
 let tstep = 50e-12
 let tmax = 1e-9
+set positive = q
+set negative = qb
 .endc
 .include measure/bisect.ctl
 .control
-* GAIN AND PMOS CURRENTS AROUND THE TRIP POINT
+* GAIN AROUND THE TRIP POINT
+* The sense-node difference just before sae, 5 mV either side of the trip point, gives the gain
+* from storage node to sense node that divides the latch's own offset.
 let plus = $offset + 0.005
 set plus = "$&plus"
 alterparam delta = $plus
 reset
-save v(vdd) v(d) v(db) v(sae) @m.xsa.xpull.msky130_fd_pr__pfet_01v8[id] @m.xsa.xpullb.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(d) v(db) v(sae)
 tran 50p $search_end 0 $search_max
 let vh = v(vdd)[0]/2
 meas tran saerise when v(sae)=$&vh rise=1 td=200n
@@ -101,16 +111,10 @@ let before = saerise - 50e-12
 set before = "$&before"
 meas tran dplus find v(d) at=$before
 meas tran dbplus find v(db) at=$before
-meas tran ipull find @m.xsa.xpull.msky130_fd_pr__pfet_01v8[id] at=$before
-meas tran ipullb find @m.xsa.xpullb.msky130_fd_pr__pfet_01v8[id] at=$before
 let ddplus = dplus - dbplus
 set ddplus = "$&ddplus"
 echo "d_before_sae_v = $&dplus"
 echo "db_before_sae_v = $&dbplus"
-let ipull_na = 1e9*ipull
-let ipullb_na = 1e9*ipullb
-echo "ipull_na = $&ipull_na"
-echo "ipullb_na = $&ipullb_na"
 
 let minus = $offset - 0.005
 set minus = "$&minus"

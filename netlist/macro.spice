@@ -39,7 +39,7 @@ xbufdin14 din_q14 vss vss vdd_out vdd_out din14 sky130_fd_sc_hd__buf_1
 xbufdin15 din_q15 vss vss vdd_out vdd_out din15 sky130_fd_sc_hd__buf_1
 
 * TIMING AND BIAS
-xtiming clk_b act_b wr_b burst_b wlen dwl_enable drst pre_n sen sae bpulse strobe wde blrst vdd_timing vss hembi_timing
+xtiming clk_b act_b wr_b burst_b wlen dwl_enable pre_n sen sae bpulse strobe wde blrst vdd_timing vss hembi_timing
 xbias ref_en_b vclamp vdd_bias vss hembi_bias
 
 * WORDLINE DRIVERS
@@ -63,40 +63,40 @@ xwldrv15 sel15 wlen wl15 vdd_wl vss hembi_wldrv
 xwldrvref vdd_wl dwl_enable dwl vdd_wl vss hembi_wldrv $ reference wordline through the same driver, so it rises with the row
 
 * COLUMNS
-xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din0 d0 db0 vdd vdd_body vss hembi_column
-xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din1 d1 db1 vdd vdd_body vss hembi_column
-xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din2 d2 db2 vdd vdd_body vss hembi_column
-xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din3 d3 db3 vdd vdd_body vss hembi_column
-xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din4 d4 db4 vdd vdd_body vss hembi_column
-xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din5 d5 db5 vdd vdd_body vss hembi_column
-xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din6 d6 db6 vdd vdd_body vss hembi_column
-xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din7 d7 db7 vdd vdd_body vss hembi_column
-xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din8 d8 db8 vdd vdd_body vss hembi_column
-xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din9 d9 db9 vdd vdd_body vss hembi_column
-xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din10 d10 db10 vdd vdd_body vss hembi_column
-xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din11 d11 db11 vdd vdd_body vss hembi_column
-xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din12 d12 db12 vdd vdd_body vss hembi_column
-xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din13 d13 db13 vdd vdd_body vss hembi_column
-xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din14 d14 db14 vdd vdd_body vss hembi_column
-xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl drst pre_n vclamp sen sae bpulse wde blrst wr_b din15 d15 db15 vdd vdd_body vss hembi_column
+xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din0 one0 zero0 vdd vdd_body vss hembi_column
+xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din1 one1 zero1 vdd vdd_body vss hembi_column
+xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din2 one2 zero2 vdd vdd_body vss hembi_column
+xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din3 one3 zero3 vdd vdd_body vss hembi_column
+xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din4 one4 zero4 vdd vdd_body vss hembi_column
+xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din5 one5 zero5 vdd vdd_body vss hembi_column
+xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din6 one6 zero6 vdd vdd_body vss hembi_column
+xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din7 one7 zero7 vdd vdd_body vss hembi_column
+xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din8 one8 zero8 vdd vdd_body vss hembi_column
+xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din9 one9 zero9 vdd vdd_body vss hembi_column
+xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din10 one10 zero10 vdd vdd_body vss hembi_column
+xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din11 one11 zero11 vdd vdd_body vss hembi_column
+xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din12 one12 zero12 vdd vdd_body vss hembi_column
+xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din13 one13 zero13 vdd vdd_body vss hembi_column
+xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din14 one14 zero14 vdd vdd_body vss hembi_column
+xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl pre_n vclamp sen sae bpulse wde blrst wr_b din15 one15 zero15 vdd vdd_body vss hembi_column
 
 * OUTPUT LATCHES
-xdout0 d0 db0 strobe dout0 vdd_out vss hembi_dout
-xdout1 d1 db1 strobe dout1 vdd_out vss hembi_dout
-xdout2 d2 db2 strobe dout2 vdd_out vss hembi_dout
-xdout3 d3 db3 strobe dout3 vdd_out vss hembi_dout
-xdout4 d4 db4 strobe dout4 vdd_out vss hembi_dout
-xdout5 d5 db5 strobe dout5 vdd_out vss hembi_dout
-xdout6 d6 db6 strobe dout6 vdd_out vss hembi_dout
-xdout7 d7 db7 strobe dout7 vdd_out vss hembi_dout
-xdout8 d8 db8 strobe dout8 vdd_out vss hembi_dout
-xdout9 d9 db9 strobe dout9 vdd_out vss hembi_dout
-xdout10 d10 db10 strobe dout10 vdd_out vss hembi_dout
-xdout11 d11 db11 strobe dout11 vdd_out vss hembi_dout
-xdout12 d12 db12 strobe dout12 vdd_out vss hembi_dout
-xdout13 d13 db13 strobe dout13 vdd_out vss hembi_dout
-xdout14 d14 db14 strobe dout14 vdd_out vss hembi_dout
-xdout15 d15 db15 strobe dout15 vdd_out vss hembi_dout
+xdout0 one0 zero0 strobe dout0 vdd_out vss hembi_dout
+xdout1 one1 zero1 strobe dout1 vdd_out vss hembi_dout
+xdout2 one2 zero2 strobe dout2 vdd_out vss hembi_dout
+xdout3 one3 zero3 strobe dout3 vdd_out vss hembi_dout
+xdout4 one4 zero4 strobe dout4 vdd_out vss hembi_dout
+xdout5 one5 zero5 strobe dout5 vdd_out vss hembi_dout
+xdout6 one6 zero6 strobe dout6 vdd_out vss hembi_dout
+xdout7 one7 zero7 strobe dout7 vdd_out vss hembi_dout
+xdout8 one8 zero8 strobe dout8 vdd_out vss hembi_dout
+xdout9 one9 zero9 strobe dout9 vdd_out vss hembi_dout
+xdout10 one10 zero10 strobe dout10 vdd_out vss hembi_dout
+xdout11 one11 zero11 strobe dout11 vdd_out vss hembi_dout
+xdout12 one12 zero12 strobe dout12 vdd_out vss hembi_dout
+xdout13 one13 zero13 strobe dout13 vdd_out vss hembi_dout
+xdout14 one14 zero14 strobe dout14 vdd_out vss hembi_dout
+xdout15 one15 zero15 strobe dout15 vdd_out vss hembi_dout
 
 * WIRE ESTIMATES
 cwl0 wl0 vss 15f $ wordline across 16 columns of 4.5 um
@@ -117,7 +117,6 @@ cwl14 wl14 vss 15f $ wordline across 16 columns of 4.5 um
 cwl15 wl15 vss 15f $ wordline across 16 columns of 4.5 um
 cdwl dwl vss 15f $ reference wordline across 16 columns, as a row
 cdwlenable dwl_enable vss 15f $ timing block to the reference wordline driver
-cdrst drst vss 30f $ control line across the columns and back to the timing block
 cpre_n pre_n vss 30f $ control line across the columns and back to the timing block
 csen sen vss 30f $ control line across the columns and back to the timing block
 csae sae vss 30f $ control line across the columns and back to the timing block

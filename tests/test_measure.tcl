@@ -64,9 +64,9 @@ proc reads_deck {words slow wrong {options {}}} {
 }
 
 proc bisect_deck {trip} {
-    return [list ".param delta=0" "vd d 0 {0.9 + delta - $trip}" "vdb db 0 0.9" \
+    return [list ".param delta=0" "vq q 0 {0.9 + delta - $trip}" "vqb qb 0 0.9" "vd d 0 0.9" "vdb db 0 0.9" \
         ".control" "let low = -0.06" "let high = 0.06" "let steps = 11" "let tstep = 1e-9" \
-        "let tmax = 1e-9" "let tend = 10e-9" "let tdecide = 9e-9" ".endc"]
+        "let tmax = 1e-9" "let tend = 10e-9" "let tdecide = 9e-9" "set positive = q" "set negative = qb" ".endc"]
 }
 
 # Each pulse is {start width level}, with 10 ns edges centred on start and start + width, so its

@@ -1,6 +1,8 @@
 * OFFSET BISECTION
-* Set before this block: low and high (delta bounds in V), steps, tend, tdecide, tstep, tmax.
-* The deck's storage difference is the parameter delta, and the decision is v(d) against v(db).
+* Set before this block: low and high (delta bounds in V), steps, tend, tdecide, tstep, tmax, and
+* the strings positive and negative, the two nodes that decide (positive above negative when
+* delta is above the trip point).
+* The deck's storage difference is the parameter delta.
 * Each tran opens a new plot, so the search state is kept in variables rather than vectors.
 .control
 set search_low = "$&low"
@@ -16,8 +18,8 @@ reset
 tran $search_step $search_end 0 $search_max
 let dlow = -1
 let dblow = -1
-meas tran dlow find v(d) at=$search_decide
-meas tran dblow find v(db) at=$search_decide
+meas tran dlow find v($positive) at=$search_decide
+meas tran dblow find v($negative) at=$search_decide
 set low_ok = 0
 if dlow < dblow
   if dblow > -0.5
@@ -30,8 +32,8 @@ reset
 tran $search_step $search_end 0 $search_max
 let dhigh = -1
 let dbhigh = -1
-meas tran dhigh find v(d) at=$search_decide
-meas tran dbhigh find v(db) at=$search_decide
+meas tran dhigh find v($positive) at=$search_decide
+meas tran dbhigh find v($negative) at=$search_decide
 set high_ok = 0
 if dhigh > dbhigh
   if dbhigh > -0.5
@@ -50,8 +52,8 @@ while count < $search_steps
   tran $search_step $search_end 0 $search_max
   let dmiddle = -1
   let dbmiddle = -1
-  meas tran dmiddle find v(d) at=$search_decide
-  meas tran dbmiddle find v(db) at=$search_decide
+  meas tran dmiddle find v($positive) at=$search_decide
+  meas tran dbmiddle find v($negative) at=$search_decide
   if dbmiddle < -0.5
     set search_broken = 1
   end
