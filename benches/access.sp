@@ -30,6 +30,8 @@ vclk clk_src 0 pulse(0 {vdd} {burst-2*period} {edge} {edge} {period/2-edge} {per
 rclk clk_src clk 200
 vref ref_src 0 pwl(0 0 20n 0 {20n+edge} {vdd})
 rref ref_src ref_en 1k
+ven en_src 0 {vdd}
+ren en_src en 1k
 vact act_src 0 pwl(0 0 {burst+0.5n} 0 {burst+0.5n+edge} {vdd})
 ract act_src act 1k
 vwr wr_src 0 pwl(0 0 {start+0.5n} 0 {start+0.5n+edge} {vdd} {start+100.5n} {vdd} {start+100.5n+edge} 0)
@@ -90,7 +92,7 @@ rdin14 even_src din_q14 1k
 rdin15 odd_src din_q15 1k
 
 * MACRO AND PIN LOADS
-xmacro clk ref_en act wr burst row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vdd vdd vdd vdd vdd vss hembi_macro
+xmacro clk en ref_en act wr burst row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vdd vdd vdd vdd vdd vss hembi_macro
 cpin0 dout0 0 20f
 cpin1 dout1 0 20f
 cpin2 dout2 0 20f

@@ -4,7 +4,7 @@ hembi_bias start-up from zero current
 .param vdd=1.8
 
 vsup vdd 0 {vdd}
-xdut ref_en vclamp vdd 0 hembi_bias
+xdut ref_en ref_en vclamp vdd 0 hembi_bias
 
 * ENABLE EDGE
 ven en_src 0 pwl(0 0 100n 0 100.2n {vdd})

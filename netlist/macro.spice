@@ -1,10 +1,11 @@
-.subckt hembi_macro clk ref_en act wr burst row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vdd_wl vdd_timing vdd_bias vdd_out vdd_body vss
+.subckt hembi_macro clk en ref_en act wr burst row_sel0 row_sel1 row_sel2 row_sel3 row_sel4 row_sel5 row_sel6 row_sel7 row_sel8 row_sel9 row_sel10 row_sel11 row_sel12 row_sel13 row_sel14 row_sel15 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vdd_wl vdd_timing vdd_bias vdd_out vdd_body vss
 * LOGIC INPUT BUFFERS
 xbufclk clk vss vss vdd_out vdd_out clk_b sky130_fd_sc_hd__buf_4
 xbufact act vss vss vdd_out vdd_out act_b sky130_fd_sc_hd__buf_2
 xbufwr wr vss vss vdd_out vdd_out wr_b sky130_fd_sc_hd__buf_4 $ also the data select of all 16 columns
 xbufburst burst vss vss vdd_out vdd_out burst_b sky130_fd_sc_hd__buf_2
 xbufref ref_en vss vss vdd_out vdd_out ref_en_b sky130_fd_sc_hd__buf_2
+xbufen en vss vss vdd_out vdd_out en_b sky130_fd_sc_hd__buf_2
 xbufsel0 row_sel0 vss vss vdd_out vdd_out sel0 sky130_fd_sc_hd__buf_1
 xbufsel1 row_sel1 vss vss vdd_out vdd_out sel1 sky130_fd_sc_hd__buf_1
 xbufsel2 row_sel2 vss vss vdd_out vdd_out sel2 sky130_fd_sc_hd__buf_1
@@ -40,7 +41,7 @@ xbufdin15 din_q15 vss vss vdd_out vdd_out din15 sky130_fd_sc_hd__buf_1
 
 * TIMING AND BIAS
 xtiming clk_b act_b wr_b burst_b wlen dwl_enable drst pre_n sen sae bpulse strobe wde blrst vdd_timing vss hembi_timing
-xbias ref_en_b vclamp vdd_bias vss hembi_bias
+xbias ref_en_b en_b vclamp vdd_bias vss hembi_bias
 
 * WORDLINE DRIVERS
 xwldrv0 sel0 wlen wl0 vdd_wl vss hembi_wldrv
