@@ -30,7 +30,7 @@ vclk clk_src 0 pulse(0 {vdd} {burst-2*period} {edge} {edge} {period/2-edge} {per
 rclk clk_src clk 200
 vref ref_src 0 pwl(0 0 20n 0 {20n+edge} {vdd})
 rref ref_src ref_en 1k
-ven en_src 0 {vdd}
+ven en_src 0 pwl(0 0 10n 0 {10n+edge} {vdd})
 ren en_src en 1k
 vact act_src 0 pwl(0 0 {burst+0.5n} 0 {burst+0.5n+edge} {vdd})
 ract act_src act 1k

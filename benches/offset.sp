@@ -30,7 +30,7 @@ vact act_src 0 pwl(0 0 {start+0.5n} 0 {start+0.5n+edge} {vdd} {start+50.5n} {vdd
 xactbuf act_src vss vss vdd vdd act sky130_fd_sc_hd__buf_2
 vref ref_src 0 pwl(0 0 10n 0 {10n+edge} {vdd})
 xrefbuf ref_src vss vss vdd vdd ref_en sky130_fd_sc_hd__buf_2
-ven en_src 0 {vdd}
+ven en_src 0 pwl(0 0 5n 0 {5n+edge} {vdd})
 xenbuf en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xtiming clk act vss vss wlen dwl drst pre_n sen sae bpulse strobe wde blrst vdd vss hembi_timing
 xbias ref_en en vclamp vdd vss hembi_bias
