@@ -45,6 +45,10 @@ set wlprefix = "xmacro.wl"
 let timed = 0
 compose read_starts values 1.4e-06 1.45e-06 1.5e-06 1.55e-06 1.6e-06 1.65e-06 1.7e-06 1.75e-06 1.8e-06 1.85e-06 1.9e-06 1.95e-06 2e-06 2.05e-06 2.1e-06 2.15e-06 3e-06 3.05e-06 3.1e-06 3.15e-06 3.2e-06 3.25e-06 3.3e-06 3.35e-06 3.4e-06 3.45e-06 3.5e-06 3.55e-06 3.6e-06 3.65e-06 3.7e-06 3.75e-06
 compose expected_words values 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690 21845 43690
+* Every write and read cycle of build/stimuli/patterns.txt (each line with cs high, half a
+* period after its time): writes from 0.6 us and 2.2 us, reads from 1.4 us and 3.0 us.
+compose cycle_starts values 6e-07 6.5e-07 7e-07 7.5e-07 8e-07 8.5e-07 9e-07 9.5e-07 1e-06 1.05e-06 1.1e-06 1.15e-06 1.2e-06 1.25e-06 1.3e-06 1.35e-06 1.4e-06 1.45e-06 1.5e-06 1.55e-06 1.6e-06 1.65e-06 1.7e-06 1.75e-06 1.8e-06 1.85e-06 1.9e-06 1.95e-06 2e-06 2.05e-06 2.1e-06 2.15e-06 2.2e-06 2.25e-06 2.3e-06 2.35e-06 2.4e-06 2.45e-06 2.5e-06 2.55e-06 2.6e-06 2.65e-06 2.7e-06 2.75e-06 2.8e-06 2.85e-06 2.9e-06 2.95e-06 3e-06 3.05e-06 3.1e-06 3.15e-06 3.2e-06 3.25e-06 3.3e-06 3.35e-06 3.4e-06 3.45e-06 3.5e-06 3.55e-06 3.6e-06 3.65e-06 3.7e-06 3.75e-06
 .endc
 .include measure/reads.ctl
+.include measure/wordlines.ctl
 .end

@@ -52,9 +52,11 @@ Plan review
        for more than 100 us.
      - High
      - The refresh timer counts clk_32k whenever en is high and keeps its phase across srf.
-     - The sequencer implements it. tests/seq_modes_tb.sv runs an Active-mode burst and three
-       self-refresh exits. The check that no row goes more than 93 us unrefreshed belongs to
-       the logic bench, which is not built yet and is listed in signoff/pending.
+     - The sequencer implements it. tests/seq_modes_tb.sv runs Active-mode bursts and
+       self-refresh exits, fails if a timer request comes before the burst of the one before
+       it or if a row goes more than 93 us between burst restores. The same check over the
+       model of the macro belongs to the logic bench, which is not built yet and is listed in
+       signoff/pending.
    * - 6
      - The self-refresh budget left out the sequencer's clock energy and most line switching.
      - High
@@ -112,9 +114,10 @@ Second review of the plan
      - High
      - ready is low throughout self-refresh. srf falling raises clk_req and ref_en without a
        clock and enters the full 8-cycle reference wait before ready.
-     - tests/seq_modes_tb.sv drops srf between bursts, during a burst's wait and during its
-       rows, and fails unless clk_req and ref_en are high 1 ns later and ready waits at least
-       10 clock edges.
+     - tests/seq_modes_tb.sv drops srf between bursts, during a burst's wait, at every row
+       of a burst and on the two edges after it (the synchronisers are clock-gated in a
+       burst), and from 12 cycles before to 12 cycles after a timer request, and fails unless
+       clk_req and ref_en are high 1 ns later and ready waits at least 10 clock edges.
    * - 2
      - No sign-off configuration checks the drawn column's DRC, LVS or extracted read time, so
        a swapped d/db or slow bitline in the layout would pass.

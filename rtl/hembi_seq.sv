@@ -2,7 +2,11 @@
 
 `timescale 1ns / 1ps
 
-module hembi_seq (
+module hembi_seq #(
+    // Wait before a self-refresh burst, from the edge that wakes the sequencer
+    // for it; see WAKE_WAIT.
+    parameter int SRF_WAIT = 8
+) (
     input  logic        clk_32k,
     input  logic        clk,
     input  logic        en,
@@ -23,16 +27,30 @@ module hembi_seq (
 
     localparam logic [1:0] WAIT = 2'd0, RUN = 2'd1, REFRESH = 2'd2;
 
+    // A wake from Off waits WAKE_WAIT cycles for the reference and vclamp. A
+    // wake from the self-refresh sleep for a burst waits SRF_WAIT cycles,
+    // which may come down to 3 once a bench shows vclamp held between bursts
+    // within 5 mV of its level at row 0 at every corner. A self-refresh exit
+    // keeps the full wait.
+    localparam int WAKE_WAIT = 8;
+    localparam logic [3:0] LAST_WAIT = 4'(WAKE_WAIT - 1);
+
+    if (SRF_WAIT < 1 || SRF_WAIT > WAKE_WAIT) begin : srf_wait_range
+        $error("SRF_WAIT must lie between 1 and WAKE_WAIT");
+    end
+    localparam logic [3:0] SRF_START = 4'(WAKE_WAIT - SRF_WAIT);
+
     logic       en_reset;
     logic       reset_n;
-    logic       clk_core, clk_host;
+    logic       clk_core, clk_host, clk_sync;
     logic [1:0] en_sync, srf_sync, request_sync;
     logic [1:0] reset_32k, tick, acknowledge_32k;
     logic       request, acknowledge;
     logic       pending;
-    logic [1:0] phase;
+    // Kept in two flip-flops; Yosys would recode it one-hot into three.
+    (* fsm_encoding = "none" *) logic [1:0] phase;
     logic       asleep;
-    logic [3:0] count;
+    logic [3:0] row;
     logic       access;
 
     // RESET SOURCE
@@ -81,6 +99,15 @@ module hembi_seq (
         .gclk   (clk_core)
     );
 
+    // The synchronisers stop for the 16 rows of a burst (burst is high from
+    // the edge of row 0 to the edge after row 15). A change of srf or a timer
+    // request in a burst is then seen two edges after it.
+    hembi_clock_gate #(.STRENGTH(1)) sync_gate (
+        .clk    (clk),
+        .enable (~burst),
+        .gclk   (clk_sync)
+    );
+
     hembi_clock_gate #(.STRENGTH(1)) host_gate (
         .clk    (clk),
         .enable (ready | wr),
@@ -88,13 +115,15 @@ module hembi_seq (
     );
 
     // SYNCHRONISERS
-    always_ff @(posedge clk_core or negedge en_reset)
+    // en falling resets everything through en_reset whatever the clock gate
+    // does, and burst is low from then on, so the gate is open for en rising.
+    always_ff @(posedge clk_sync or negedge en_reset)
         if (!en_reset) en_sync <= 2'b00;
         else     en_sync <= {en_sync[0], 1'b1};
 
     assign reset_n = en_sync[1];
 
-    always_ff @(posedge clk_core or negedge reset_n)
+    always_ff @(posedge clk_sync or negedge reset_n)
         if (!reset_n) begin
             srf_sync     <= 2'b00;
             request_sync <= 2'b00;
@@ -114,33 +143,39 @@ module hembi_seq (
     assign clk_req = en & (~asleep | ~srf | (request ^ acknowledge));
 
     // SEQUENCER
+    // row counts the wait in WAIT, holds the host's address in RUN and the
+    // row being refreshed in REFRESH. row_sel is decoded from it.
+    //
+    // The synchronisers are stale for two edges after a burst. If srf fell in
+    // the burst, the sequencer may go to sleep on the stale srf_sync and wakes
+    // again as soon as srf_sync falls, with the full wait; clk_req and ref_en
+    // stay high throughout, since they follow srf itself. A timer request in a
+    // burst is held by the handshake until it is acknowledged, so it is not
+    // lost.
     always_ff @(posedge clk_core or negedge reset_n)
         if (!reset_n) begin
             phase       <= WAIT;
             asleep      <= 1'b0;
-            count       <= 4'd0;
+            row         <= 4'd0;
             ready       <= 1'b0;
             acknowledge <= 1'b0;
             act         <= 1'b0;
             burst       <= 1'b0;
-            row_sel     <= 16'd0;
         end else begin
-            act     <= 1'b0;
-            burst   <= 1'b0;
-            row_sel <= 16'd0;
+            act   <= 1'b0;
+            burst <= 1'b0;
 
             if (asleep) begin
                 if (pending || !srf_sync[1]) begin
                     asleep <= 1'b0;
                     phase  <= WAIT;
-                    count  <= 4'd0;
+                    row    <= srf_sync[1] ? SRF_START : 4'd0;
                 end
             end else begin
                 case (phase)
                     WAIT: begin
-                        count <= count + 4'd1;
-                        if (count == 4'd7) begin
-                            count <= 4'd0;
+                        row <= row + 4'd1;
+                        if (row == LAST_WAIT) begin
                             phase <= RUN;
                             ready <= !srf_sync[1] && !pending;
                         end
@@ -148,8 +183,8 @@ module hembi_seq (
 
                     RUN: begin
                         if (ready && cs) begin
-                            act     <= 1'b1;
-                            row_sel <= 16'd1 << addr;
+                            act <= 1'b1;
+                            row <= addr;
                         end
 
                         // Ready drops one cycle ahead of row 0, so an access
@@ -160,8 +195,7 @@ module hembi_seq (
                             end else begin
                                 act         <= 1'b1;
                                 burst       <= 1'b1;
-                                row_sel     <= 16'd1;
-                                count       <= 4'd1;
+                                row         <= 4'd0;
                                 phase       <= REFRESH;
                                 acknowledge <= ~acknowledge;
                             end
@@ -174,11 +208,10 @@ module hembi_seq (
                     end
 
                     default: begin
-                        act     <= 1'b1;
-                        burst   <= 1'b1;
-                        row_sel <= 16'd1 << count;
-                        count   <= count + 4'd1;
-                        if (count == 4'd15) begin
+                        act   <= 1'b1;
+                        burst <= 1'b1;
+                        row   <= row + 4'd1;
+                        if (row == 4'd14) begin
                             phase <= RUN;
                             ready <= !srf_sync[1];
                         end
@@ -186,6 +219,12 @@ module hembi_seq (
                 endcase
             end
         end
+
+    // ROW SELECT
+    // act and row change on the same clock edge, so the decode may glitch for
+    // a gate delay after it; the wordline drivers gate row_sel with wlen,
+    // which is low there.
+    assign row_sel = act ? 16'd1 << row : 16'd0;
 
     // HOST REGISTERS
     assign access = ready & cs & we;

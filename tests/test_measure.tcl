@@ -125,6 +125,50 @@ proc wake_deck {word valid options} {
     return $lines
 }
 
+# Wordlines over cycles of 50 ns. Cycle c selects row (5c + 3) mod 16, which rises to 1.8 V
+# 10 ns into the cycle for 20 ns. Each glitch is {cycle row level start_ns}: a pulse to level,
+# 0.5 ns up, 1 ns flat and 0.5 ns down, start_ns into the cycle (3 ns by default). Options:
+# listed (the cycles given in cycle_starts, all by default), drop (a wordline left out of the
+# deck) and stop (the run's end, in seconds).
+proc wordlines_deck {cycles glitches {options {}}} {
+    set listed {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {lappend listed $cycle}
+    set drop -1
+    set stop [expr {$cycles * 50e-9}]
+    foreach {key value} $options {
+        switch $key {
+            listed {set listed $value}
+            drop {set drop $value}
+            stop {set stop $value}
+        }
+    }
+    set lines {}
+    for {set row 0} {$row < 16} {incr row} {
+        if {$row == $drop} continue
+        set pulses {}
+        for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+            if {$row == (5 * $cycle + 3) % 16} {
+                lappend pulses [list [expr {$cycle * 50e-9 + 10e-9}] 1.8 20e-9]
+            }
+        }
+        foreach glitch $glitches {
+            lassign $glitch cycle at level start
+            if {$start eq ""} {set start 3}
+            if {$at == $row} {lappend pulses [list [expr {$cycle * 50e-9 + $start * 1e-9}] $level 1e-9]}
+        }
+        set points "0 0"
+        foreach pulse [lsort -real -index 0 $pulses] {
+            lassign $pulse start level flat
+            append points " $start 0 [expr {$start + 0.5e-9}] $level [expr {$start + 0.5e-9 + $flat}] $level [expr {$start + 1e-9 + $flat}] 0"
+        }
+        lappend lines "vwl$row wl$row 0 pwl($points)"
+    }
+    set starts [lmap cycle $listed {expr {$cycle * 50e-9}}]
+    lappend lines ".control" "tran 10p $stop" "let period = 50e-9" {set wlprefix = "wl"} \
+        "compose cycle_starts values $starts" ".endc"
+    return $lines
+}
+
 # CASES
 set cases {}
 proc case {name file deck expected} {

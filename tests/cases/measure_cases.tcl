@@ -71,3 +71,41 @@ case wake_first_cycle wake.ctl [wake_deck 23130 700e-9 {}] {{wake_ns 650 0.5}}
 case wake_later_cycle wake.ctl [wake_deck 23130 760e-9 {}] {{wake_ns 700 0.5}}
 case wake_never wake.ctl [wake_deck 23130 2e-6 {}] {{wake_ns absent}}
 case wake_no_ready wake.ctl [wake_deck 23130 700e-9 {noready}] {{wake_ns absent}}
+
+# UNSELECTED WORDLINES
+# Four cycles of 50 ns, one row selected in each at 1.8 V; glitches are {cycle row level}.
+case wordlines_known wordlines.ctl [wordlines_deck 4 {{2 9 0.13}}] {
+    {wl_unselected_v 0.13 0.001} {wl_selected_min_v 1.8 0.001}
+}
+# A 20 mV glitch within 1 mV, so half or twice the level fails.
+case wordlines_small wordlines.ctl [wordlines_deck 4 {{1 0 0.02}}] {
+    {wl_unselected_v 0.02 0.001}
+}
+case wordlines_none wordlines.ctl [wordlines_deck 4 {}] {
+    {wl_unselected_v 0 0.001}
+}
+# Unequal glitches in two cycles, the larger later, then earlier.
+case wordlines_larger_later wordlines.ctl [wordlines_deck 4 {{0 12 0.09} {3 1 0.15}}] {
+    {wl_unselected_v 0.15 0.001}
+}
+case wordlines_larger_earlier wordlines.ctl [wordlines_deck 4 {{0 12 0.15} {3 1 0.09}}] {
+    {wl_unselected_v 0.15 0.001}
+}
+# Unequal glitches in one cycle (row 8 is selected in cycle 1), the larger on a lower row
+# than the selected one, then on a higher row.
+case wordlines_same_cycle_low wordlines.ctl [wordlines_deck 4 {{1 2 0.17} {1 14 0.11}}] {
+    {wl_unselected_v 0.17 0.001}
+}
+case wordlines_same_cycle_high wordlines.ctl [wordlines_deck 4 {{1 2 0.11} {1 14 0.17}}] {
+    {wl_unselected_v 0.17 0.001}
+}
+# A 0.5 V glitch in a cycle that is not listed does not count.
+case wordlines_unlisted_cycle wordlines.ctl [wordlines_deck 4 {{1 4 0.5} {2 9 0.13}} {listed {0 2 3}}] {
+    {wl_unselected_v 0.13 0.001}
+}
+case wordlines_missing_wordline wordlines.ctl [wordlines_deck 4 {{2 9 0.13}} {drop 6}] {
+    {wl_unselected_v absent} {wl_selected_min_v absent}
+}
+case wordlines_run_too_short wordlines.ctl [wordlines_deck 4 {{2 9 0.13}} {stop 180e-9}] {
+    {wl_unselected_v absent}
+}
