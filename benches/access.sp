@@ -125,8 +125,10 @@ set wlprefix = "xmacro.wl"
 let timed = 1
 compose read_starts values 1.35e-06 1.4e-06 1.45e-06 1.5e-06
 compose expected_words values 43690 21845 43690 21845
+compose cycle_starts start=450e-9 stop=1.5e-6 step=50e-9
 .endc
 .include measure/reads.ctl
+.include measure/wordlines.ctl
 .control
 let vh = v(vdd)[0]/2
 let t0 = 1250e-9

@@ -160,7 +160,7 @@ set num_threads=1
 * array and body energies 1.3% and 2.3% low against reltol 1e-4 at a 1 ns step (trtol 1: 0.2%
 * and 0.7% low).
 set xtrtol=7
-save v(vdd) v(clk_req) i(varray) i(vwl) i(vtiming) i(vbias) i(vout) i(vbody) i(vseq)
+save v(vdd) v(clk_req) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15) i(varray) i(vwl) i(vtiming) i(vbias) i(vout) i(vbody) i(vseq)
 tran 1n 8.1u 0 5n
 
 * WINDOWS
@@ -178,6 +178,25 @@ let idle_start = tick5 + 1e-6
 let idle_stop = tick5 + 3e-6
 set supplies = ( varray vwl vtiming vbias vout vbody vseq )
 set request = clk_req
+
+* BURST ROWS
+* Every row must be refreshed once in the burst window, so that the energy is that of a whole
+* burst: each wordline's high time is taken from the integral of its voltage.
+let rows_refreshed = 0
+let wl_areas = vector(16)
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran wl_peak max v(xmacro.wl{$row}) from=$&burst_start to=$&burst_stop
+  meas tran wl_area integ v(xmacro.wl{$row}) from=$&burst_start to=$&burst_stop
+  if wl_peak > supply_volts/2
+    let rows_refreshed = rows_refreshed + 1
+  end
+  let wl_areas[$row] = wl_area/supply_volts
+end
+let wl_high_min_ns = 1e9*vecmin(wl_areas)
+let wl_high_max_ns = 1e9*vecmax(wl_areas)
+echo "rows_refreshed = $&rows_refreshed"
+echo "wl_high_min_ns = $&wl_high_min_ns"
+echo "wl_high_max_ns = $&wl_high_max_ns"
 .endc
 .include measure/energy.ctl
 .end

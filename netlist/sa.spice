@@ -4,29 +4,31 @@ xclamp mid vclamp source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1
 xclampb midb vclamp sourceb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 
 * DRAIN SWITCHES
-* Open with sen. The offset deck without mismatch trips at +0.8 mV at the storage node with
-* them and at +1.7 mV without them (tt), so they stay for the offset mean.
+* Open with sen. Kept for the offset: at tt the 30 samples give a sigma of 4.8 mV and a mean of
+* -1.05 mV with them, 5.8 mV and -1.20 mV without them (offset bench, same seeds).
 xcasc d sen mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcascb db sen midb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* SENSE-NODE CAPACITORS
-* They take the sense node from about 13 to 20 fF. The signal charge is set by the cell, so the
-* node costs no more to precharge, and the drop before sae and the input pair's kickback shrink.
-* At ss_cold without them the reference side sat near 1.0 V and a zero's side near 0.5 V at sae,
-* where the input pair barely conducts and the latch had not resolved by the strobe.
-xsensecap d vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
-xsensecapb db vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 
 * ISOLATION
 xisolate source sen bl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xisolateb sourceb sen blr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* LOCAL SAE BUFFER
+* The latch fires on a local copy of sae. Driven straight from the shared line (about 0.4 ns to
+* rise at ff_hot), it read ones as zeros in the access bench at ff_hot with 110 mV at its inputs,
+* where a single column with a fast sae decided right. The two inverters give every latch the
+* same sharp edge whatever the line's load.
+xsaeinvp sae_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaeinvn sae_n sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfirep fire sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xfiren fire sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * STRONGARM IN ISOLATED WELL
 * The sense nodes reach the latch only through the input gates, so they move by their signal
 * alone. d above db (a stored one) pulls drain down first and leaves q high.
-* Sense node about 20 fF a side, by hand: input gate 8.5, MIM 7, drain switch 1.5, precharge and
-* equaliser 2, wire 1.
-xtail tail sae vss body sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sense node about 13 fF a side, by hand: input gate 8.5, drain switch 1, precharge and
+* equaliser 2.5, wire 1.
+xtail tail fire vss body sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput drain d tail body sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2 for matching
 xinputb drainb db tail body sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcross qb q drain body sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.3 halves their offset, which the input pair's gain divides again
@@ -38,8 +40,8 @@ xpull qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xpullb q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET WHILE SAE IS LOW
-xresetq q sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xresetqb qb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xresetdrain drain sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xresetdrainb drainb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xresetq q fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xresetqb qb fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xresetdrain drain fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xresetdrainb drainb fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
