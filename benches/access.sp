@@ -242,6 +242,7 @@ let vclamp_disturb_mv = 1000*(vclmax - vclmin)
 let winner_min_v = min(winone, winzero)
 let dd_min_mv = min(dd_one_mv, -dd_zero_mv)
 let winner_strobe_frac = min(qsone, qbszero)/v(vdd)[0]
+let latch_decided_frac = min(qsone - qbsone, qbszero - qszero)/v(vdd)[0]
 let strobe_reset_gap_ns = 1e9*vecmin(gaps)
 let vclamp_start_spread_mv = 1000*(vecmax(vstarts) - vecmin(vstarts))
 echo "bl_one_v = $&bl_one_v"
@@ -261,6 +262,7 @@ echo "q_strobe_one_mv = $&q_strobe_one_mv"
 echo "q_strobe_zero_mv = $&q_strobe_zero_mv"
 echo "winner_min_v = $&winner_min_v"
 echo "winner_strobe_frac = $&winner_strobe_frac"
+echo "latch_decided_frac = $&latch_decided_frac"
 echo "strobe_reset_gap_ns = $&strobe_reset_gap_ns"
 echo "vclamp_disturb_mv = $&vclamp_disturb_mv"
 echo "vclamp_start_spread_mv = $&vclamp_start_spread_mv"

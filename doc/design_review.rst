@@ -290,3 +290,87 @@ of its runs, and the burst at sf_cold kept the body at 0.280 V. Four findings we
      - Low
      - None needed.
      - access: read_access and read_access_fast.
+
+Review of the second energy budget
+----------------------------------
+
+The first design measured 188.2 pJ a burst and 2.15 uW in self-refresh. Two reviewers who had no
+part in the second budget recounted it by hand from the netlists and the measured split, one after
+the other, and the plan was changed after each. Their findings continue the numbering of this
+table. The counts are by hand; the runs that cover them are the srf_power branches of the design
+that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The control lines cannot come down to 24 pJ by sizes alone. The estimated wire (30 fF a
+       line) does not shrink with the devices, and with the smallest column sizes that held the
+       rows the lines still switch about 566 fF a row, 29 pJ a burst.
+     - High
+     - Lines budgeted at 28 pJ and the chain, taps and gate stages at 12 pJ, the rest taken from
+       the latch (finding 28). drst merged into blrst, drivers and gate stages cut to the new
+       loads, the column's gate load on sen, sae, pre_n, blrst, wde and bpulse reduced.
+     - srf_power: energy_vtiming_pj. The access bench's 16-row burst split by group at tt gives
+       the line drivers 25.4 pJ and the chain, taps, gate stages and inputs 20.6 pJ.
+   * - 25
+     - Decoding row_sel still leaves 17 flip-flops on the core clock, about 15 pJ over a
+       31-cycle burst, not 7.
+     - High
+     - row_sel decoded from a 4-bit row register and act, the six synchroniser flip-flops on a
+       clock gate closed in a burst, so 11 flip-flops are clocked in a burst.
+     - srf_power: energy_vseq_pj; tests/seq_modes_tb.sv (row_sel one-hot or zero at every edge,
+       srf falling at every row of a burst).
+   * - 26
+     - A latch PMOS at minimum width brings the winning sense node back too slowly, about
+       0.83 VDD at the strobe at ff_hot against the 0.9 of latch_restore.
+     - High
+     - The StrongARM latch does not regenerate on the sense nodes, and latch_restore is judged
+       on its output (q or qb) at the strobe.
+     - access: latch_restore (winner_strobe_frac) at every corner.
+   * - 27
+     - The reference line cannot reach 10 pJ with an 8-cycle wait, and a line held between
+       bursts drains through the replica and skips the start-up kick.
+     - High
+     - The line is held behind a switch with a settling timer, and the replica node is emptied
+       so the start-up detector kicks the multiplier. The wait stays at 8 cycles (finding 29).
+     - vclamp_hold at the five corners; srf_power: energy_vbias_pj.
+   * - 28
+     - A 20 fF sense node that still regenerates costs about 39 pJ a burst in the array.
+     - Medium
+     - StrongARM latch reading the sense nodes through its input pair, minimum inverters on q
+       and qb in front of the select and the output latch.
+     - srf_power: energy_varray_pj; sa_offset, sense_signal and read_access at every corner.
+   * - 29
+     - A 3-cycle wait needs vclamp within 5 mV 150 ns after ref_en, but the line (about
+       0.64 pF) behind the replica settles with a time constant near 105 ns.
+     - Critical
+     - The wait stays at 8 cycles unless a bench shows vclamp within 5 mV at row 0 after
+       91.6 us off at every corner.
+     - vclamp_hold prints vclamp_row0_error_mv. It is over 5 mV, so the sequencer's SRF_WAIT
+       stays 8.
+   * - 30
+     - strobe, sae and wde all ended on the tap1 edge, and a StrongARM resets q and qb as soon
+       as sae falls, so the output latch could capture the reset.
+     - High
+     - sae falls from tap2, two chain stages after the strobe.
+     - access: latch_reset_order (strobe_reset_gap_ns at least 0) at every corner.
+   * - 31
+     - Short unstarved delay stages cost more than the long-L chain for the same delay.
+     - High
+     - The long-L chain is kept. A chain starved from the bias was not built.
+     - srf_power: the timing branch; the chain's share is about 9 pJ of the access bench's
+       16-row burst at tt.
+   * - 32
+     - With row_sel decoded, 17 flip-flops on the core clock cost 11.4 pJ over 23 cycles,
+       more over 31, against a 9 pJ line.
+     - Medium
+     - The six synchronisers are clock-gated in a burst, and an srf fall in a burst is seen two
+       edges after it.
+     - srf_power: energy_vseq_pj; tests/seq_modes_tb.sv.

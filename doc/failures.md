@@ -79,6 +79,20 @@ Two attempts at the burst energy were made in scratch copies, with the same ener
 
 The array's charge, about 0.1 pC a column and row, goes by hand to recharging the sense node (its 2 um2 latch NMOS gate is most of it), charging the bitline and reference line to the clamp level, the winner's dip in regeneration and the write-back. Sizes that kept the rows took off 6 to 11 pJ at a time, each at the cost of a margin, against the 88 pJ needed, so we expect that meeting 1.2 uW needs a change of architecture (fewer or lower-swing column control lines, a smaller sense node, a shorter reference wait), not sizes. srf_power stays listed.
 
+## StrongARM reading ones as zeros on a slow sae edge
+
+The first cut of the StrongARM latch had its tail and reset PMOS on the shared sae line, which the timing block drives across the 16 columns with a P W 4 / N W 1.5 driver and 30 fF of wire. In the access bench at ff_hot (`signoff sim signoff/hembi.toml access --corner ff_hot`, with a 7 fF MIM on each sense node) words 1 and 3 read 0 in every column. In column 0's one read, d was 115 mV above db just before sae, yet q fell to 0 V. A hand copy of the run shows sae rising in about 0.4 ns, and the latch's internal nodes (drain and drainb) falling together by about 0.5 V in 50 ps while q fell faster than qb. At tt one word read wrong in the same netlist. A single column built from the offset deck's circuit, with its own fast sae, decided right at ff_hot and tt for every signal from 19 to 216 mV, so the latch itself was not at fault. We did not isolate the mechanism further.
+
+Fix: each sense amplifier makes its own `fire` from sae through two inverters, and the tail and the reset PMOS take `fire`. The access bench then read every word at ff_hot (read access 2.70 ns) and tt (3.39 ns).
+
+## Sense nodes too low for the StrongARM at ss_cold
+
+With the precharge PMOS cut to W 0.42, the access bench at ss_cold read words 1 to 3 as 0xFFFF. Just before sae the reference side sat at 0.86 to 0.88 V and a zero's side at 0.39 V, where the input pair at ss and 0 C barely conducts, and q and qb were both still near 1.64 V at the strobe of the zero read. The lines still charge through the clamps after the precharge lets go, and the weaker precharge left more of that charge to come from the sense nodes.
+
+Fix: the precharge PMOS went back to W 1 (ss_cold then read every word, at 9.43 ns), and the local sae buffer above brought it to 7.67 ns. The low common mode still costs time at 1.62 V: fs_hot reads in 8.28 ns, where a zero's side sits at 0.53 V and the reference side at 1.0 V before sae.
+
+A 7 fF MIM on each sense node (20 fF in all) was tried to lift the common mode. With the local sae buffer, read access fell to 4.98 ns at ss_cold, 4.40 ns at fs_hot and 4.81 ns at sf_cold, and the array branch over the access bench's 16-row burst rose from 33.2 to 36.7 pJ at tt. But the gain from storage node to sense node fell from about 2.8 to 1.0, and the 30 offset samples at tt gave a sigma of 10.63 mV against the 10 mV row (4.82 mV without the MIM, same seeds). The StrongARM's own offset at the sense node is about 10 mV sigma, more than the 1 um2 input pair alone, so the cross pairs take a large share. The MIM was not kept. A smaller MIM, or larger cross pairs with it, was not tried.
+
 ## Long runs stopped inside the refresh burst
 
 Every run of macro_srf and srf_power at tt stopped with "Timestep too small" between 64.85 us and 65.15 us, in row 4 or 5 of the first refresh burst, with the trapezoidal rule and with Gear, with the RTL sequencer and with the synthesised one. The node named changed from run to run. The step of about 6e-21 s was ngspice's floor (1e-11 of the maximum step) after repeated failed steps, not a breakpoint collision, and a copy with the macro removed ran the whole period cleanly.
