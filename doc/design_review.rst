@@ -374,3 +374,76 @@ that followed.
      - The six synchronisers are clock-gated in a burst, and an srf fall in a burst is seen two
        edges after it.
      - srf_power: energy_vseq_pj; tests/seq_modes_tb.sv.
+
+Review of the StrongARM change
+------------------------------
+
+One reviewer who had no part in the StrongARM latch, the lighter lines, the held vclamp and the
+decoded sequencer read the change of commit 28f3c51 and ran, one at a time, the access bench at
+ss_cold, fs_hot and ff_hot with waveforms written out, the offset bench at ss_cold with both cells
+at a stored zero's level, the vclamp_hold bench at ss_cold and ff_hot, and the sequencer's mode
+test, about 50 CPU-minutes in all. It did not run the crossings, srf_power, or the bias block's
+en and short-pulse cases at transistor level. No word read wrong in its runs. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - A stored zero at ss_cold and fs_hot was decided after the strobe and after wde. Before
+       sae a zero's side sat near 0.5 V and the reference side near 1.0 V, the input pair's
+       kickback took both lower, and q minus qb at the strobe was -76 mV (ss_cold) and +72 mV
+       (fs_hot). Read access was 7.67 and 8.28 ns. dout came out right only because the output
+       latch set late while the strobe was still high, and an undecided latch restores a zero.
+     - High
+     - A 3.6 fF MIM on each sense node lifts the common mode at sae. In the access bench both
+       corners then decide fully by the strobe (latch_decided_frac 1.00 at ss_cold and fs_hot),
+       with read access 5.01 and 4.35 ns. 7 fF also decided but the offset sigma rose to 10.6 mV,
+       and an LVT input pair with a larger coupling MIM made fs_hot worse (17.5 ns), so neither
+       was kept.
+     - access: latch_decided (q minus qb at the strobe at least VDD/2, right sign, for a stored
+       one and a stored zero) at every corner, a new row.
+   * - 34
+     - The offset bench at ss_cold with both cells at a stored zero's level (-0.04 V) found no
+       decision at either bisection bound: the sense nodes sat near 0.5 V, where the latch did
+       not regenerate in 20 ns. The sa_offset row is taken with both cells at 0.1 V, where the
+       sense nodes sit near 1.2 V, above where a real zero read leaves them.
+     - High
+     - Reads do not reach this state, because the reference is a half cell. The sense-node MIMs
+       of finding 33 raise the common mode. The case itself was not run again after them.
+     - Open. The offset bench keeps its 0.1 V level; a run at a zero's level at the 1.62 V
+       corners is not in CI.
+   * - 35
+     - latch_restore and winner_min_v were taken only up to the strobe, so they passed while
+       the latch had not regenerated (latch_restore 0.951 at ss_cold with q minus qb at -76 mV).
+     - Medium
+     - The new row latch_decided judges the separation at the strobe, which latch_restore
+       alone did not.
+     - access: latch_decided and latch_restore at every corner.
+   * - 36
+     - The body pulse peaked at 0.227 V at fs_hot and 0.253 V at ss_cold, under the plan's
+       0.26 V, because the junctions of the seven NMOS now in the well were left out of the MIM
+       ratio.
+     - Low
+     - None in this change. A coupling MIM of 2.25 um was tried together with the LVT input
+       pair of finding 33 and not kept with it. The body rows (at most 0.4 V, junction current
+       at most 1%) are met.
+     - access: body_bias and body_junction at every corner.
+   * - 37
+     - The bitline_match reason in signoff/pending quoted the figures of the earlier design.
+       At ff_hot the lines were within 1 mV 0.25 ns before the wordline's 10% point and 14 mV
+       apart at it.
+     - Low
+     - Reason rewritten with the present figures.
+     - access: bitline_match, listed.
+
+The reviewer found sound: the output latch against the StrongARM reset (both one and zero low
+during the reset, which is the latch's hold state, strobe_reset_gap_ns 0.83 to 1.52 ns), the NMOS
+restore (a stored one at 0.78 V at ss_cold and 1.25 V at ff_hot 1.98 V after writes and restores,
+writes followed by reads correct), the held vclamp's 8-cycle wait, and the sequencer's mode test
+(44 bursts, no error), with the decoded row_sel's glitches masked by wlen, which rises only at tap4.

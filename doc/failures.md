@@ -35,17 +35,17 @@ A fourth attempt, a first cut of that line, was then tried in a scratch copy of 
 
 So a held, decoupled line does bring each access's kick under 10 mV at tt, and what is missing is a charger that stops at the line's final level within a few millivolts at every corner. The wake time, the reference start-up, the self-refresh energy and the held line's drift over a 91.6 us period were not run with it.
 
-The bias block now holds the line between self-refresh bursts. A switch (PMOS W 2 / L 0.15 beside an NMOS W 0.42 / L 1) between the replica node and vclamp opens when ref_en falls, the block sleeps only after it has opened, and the replica node is emptied so that the start-up detector kicks the multiplier at the next ref_en. A held line is connected again only after a ramp charged from a mirror of the multiplier has run (137 to 187 ns), since a replica still settling from below pulled the line down by 180 mV at ss_cold when it was connected after 40 ns. The first ref_en after en connects the empty line at once, as a cold start. en low empties the line. `signoff sim signoff/hembi.toml vclamp_hold --corner C` gives, with ref_en off for 91.6 us and the settled level taken at the end of the second on-span:
+The bias block now holds the line between self-refresh bursts. A switch (PMOS W 2 / L 0.15 beside an NMOS W 0.42 / L 1) between the replica node and vclamp opens when ref_en falls, the block sleeps only after it has opened, and the replica node is emptied so that the start-up detector kicks the multiplier at the next ref_en. A held line is connected again only after a ramp charged from a mirror of the multiplier has run (137 to 187 ns), since a replica still settling from below pulled the line down by 180 mV at ss_cold when it was connected after 40 ns. The first ref_en after en connects the empty line at once, as a cold start. en low empties the line. The vclamp_hold bench loads the line with the 16 columns' sense amplifiers (hembi_sa, sen and sae low) and its 50 fF wire estimate. `signoff sim signoff/hembi.toml vclamp_hold --corner C` on commit c281f3a gives, with ref_en off for 91.6 us and the settled level taken at the end of the second on-span:
 
 | Corner | Droop over the gap (mV) | Error at row 0 after 3 cycles (mV) | Error after 8 cycles (mV) |
 | --- | --- | --- | --- |
-| tt | 7.7 | 7.7 | 2.5 |
-| ss_cold | 5.2 | 5.7 | 3.1 |
-| ff_hot | 81.5 | 59.8 | 1.5 |
-| sf_cold | 8.4 | 8.3 | 3.3 |
-| fs_hot | 15.3 | 15.5 | 3.0 |
+| tt | 8.8 | 8.8 | 2.4 |
+| ss_cold | 7.3 | 7.7 | 3.0 |
+| ff_hot | 27.0 | 18.0 | 0.8 |
+| sf_cold | 10.3 | 10.3 | 3.3 |
+| fs_hot | 12.3 | 12.4 | 2.5 |
 
-The droop comes from the clamps, not from the switch. Between accesses each clamp's drain and source float behind their sen switches, the isolation switch's leakage pulls the source down, and the line follows through the clamp's gate-to-channel capacitance, which is most of the line's capacitance. At ff_hot the sources fell by about 1.3 mV and the line by about 0.9 mV every microsecond. A hand copy of the bench at ff_hot with every clamp's drain and source held through 1 kohm (an earlier form of the block, with a PMOS switch of W 0.42 / L 0.5) drooped by 3.3 mV, and the switch and the discharge stack leaked 1.3 pA and 0.8 pA. A burst therefore keeps its 8-cycle wait. A line held within 5 mV needs the clamp sources held between accesses, or a line capacitance several times the clamps' gates.
+The droop comes from the clamps, not from the switch. Between accesses each clamp's drain and source float behind their sen switches, the isolation switch's leakage pulls the source down, and the line follows through the clamp's gate-to-channel capacitance, which is most of the line's capacitance. A hand copy of the bench at ff_hot with every clamp's drain and source held through 1 kohm (an earlier form of the block and of the sense amplifier) drooped by 3.3 mV, and the switch and the discharge stack leaked 1.3 pA and 0.8 pA. A burst therefore keeps its 8-cycle wait (the sequencer's SRF_WAIT stays 8), and the bench has no row, so signoff does not run it in CI. A line held within 5 mV needs the clamp sources held between accesses, or a line capacitance several times the clamps' gates. The held line also slows a cold start: refstart gives vclamp within 5 mV 296 to 521 ns after ref_en over the five corners (77 to 277 ns before), and the wake row still reads its first word at 575.5 ns.
 
 With a common-gate clamp whose source moves by about half a volt each access, the line can be held only by its impedance or by capacitance of that size, and the present bias can do neither within the wake time and the self-refresh budget. vclamp_disturbance stays listed with 213 to 287 mV.
 
