@@ -25,7 +25,7 @@ Plan review
      - Common-gate clamp on the static line vclamp holds the bitline near 0.3 V. The latch has
        its own tail (sae).
      - access bench: bl_one_v, blr_one_v, bl_zero_v, blr_zero_v at the wordline's 50% point
-       and dd_one_mv, dd_zero_mv just before sae. Schematic runs of the access bench (signoff sim, one corner each): the lines sit at 0.31 to 0.41 V at the wordline's 50% point, below 0.45 V at all five corners, but 5 to 33 mV apart, so the 10 mV target is missed and listed in signoff/pending. Before sae, d minus db is +182 to +266 mV for a one and -137 to -200 mV for a zero.
+       and dd_one_mv, dd_zero_mv just before sae. In the clean-clone CI run of 332517b (StrongARM latch) the lines sit at 0.31 to 0.41 V at the wordline's 50% point at the five corners, below 0.45 V, and 6.9 to 35.1 mV apart where the wordline reaches 10%, so bitline_match is missed and listed. Before sae, d minus db is +328 to +478 mV on the smaller side (sense_signal).
    * - 2
      - A switched sense-current bias line charged from 2 uA far too slowly and could pull the
        reference toward its zero-current point.
@@ -33,7 +33,7 @@ Plan review
      - vclamp is static while ref_en is high and decoupled by a MIM. Each column switches its
        clamp with a series device on sen.
      - refstart bench (start_ns, vclamp_settle_ns) and access bench (vclamp_disturb_mv over
-       16 back-to-back reads). refstart at the five corners: reference current at 90% in 13 to 27 ns, vclamp within 5 mV in 77 to 277 ns. The access runs show vclamp moving by 450 to 610 mV over the 16 reads, which is open and listed.
+       16 back-to-back reads). In the clean-clone CI run of 332517b: reference current at 90% in 8.7 to 17.5 ns, vclamp within 5 mV in 296 to 521 ns after a cold start (the held line's switch and timer), and vclamp moving by 170 to 223 mV over the burst and four reads, which is open and listed.
    * - 3
      - The latch was released before the charge arrived and the strobe caught it unresolved.
      - Critical
@@ -317,16 +317,18 @@ that followed.
      - Lines budgeted at 28 pJ and the chain, taps and gate stages at 12 pJ, the rest taken from
        the latch (finding 28). drst merged into blrst, drivers and gate stages cut to the new
        loads, the column's gate load on sen, sae, pre_n, blrst, wde and bpulse reduced.
-     - srf_power: energy_vtiming_pj. The access bench's 16-row burst split by group at tt gives
-       the line drivers 25.4 pJ and the chain, taps, gate stages and inputs 20.6 pJ.
+     - srf_power: energy_vtiming_pj, 46.1 pJ against 36 pJ (CI run of 332517b). The access
+       bench's 16-row burst split by group at tt gives the line drivers 25.4 pJ and the chain,
+       taps, gate stages and inputs 20.6 pJ.
    * - 25
      - Decoding row_sel still leaves 17 flip-flops on the core clock, about 15 pJ over a
        31-cycle burst, not 7.
      - High
      - row_sel decoded from a 4-bit row register and act, the six synchroniser flip-flops on a
        clock gate closed in a burst, so 11 flip-flops are clocked in a burst.
-     - srf_power: energy_vseq_pj; tests/seq_modes_tb.sv (row_sel one-hot or zero at every edge,
-       srf falling at every row of a burst).
+     - srf_power: energy_vseq_pj, 16.4 pJ against 8 pJ (CI run of 332517b), over because the
+       wait stays at 8 cycles; tests/seq_modes_tb.sv (row_sel one-hot or zero at every edge, srf
+       falling at every row of a burst).
    * - 26
      - A latch PMOS at minimum width brings the winning sense node back too slowly, about
        0.83 VDD at the strobe at ff_hot against the 0.9 of latch_restore.
@@ -340,13 +342,15 @@ that followed.
      - High
      - The line is held behind a switch with a settling timer, and the replica node is emptied
        so the start-up detector kicks the multiplier. The wait stays at 8 cycles (finding 29).
-     - vclamp_hold at the five corners; srf_power: energy_vbias_pj.
+     - vclamp_hold at the five corners (18 mV off at row 0 after 3 cycles at ff_hot); srf_power:
+       energy_vbias_pj, 15.8 pJ against 11 pJ (CI run of 332517b).
    * - 28
      - A 20 fF sense node that still regenerates costs about 39 pJ a burst in the array.
      - Medium
      - StrongARM latch reading the sense nodes through its input pair, minimum inverters on q
        and qb in front of the select and the output latch.
-     - srf_power: energy_varray_pj; sa_offset, sense_signal and read_access at every corner.
+     - srf_power: energy_varray_pj, 37.7 pJ against 26 pJ (CI run of 332517b); sa_offset,
+       sense_signal and read_access at every corner.
    * - 29
      - A 3-cycle wait needs vclamp within 5 mV 150 ns after ref_en, but the line (about
        0.64 pF) behind the replica settles with a time constant near 105 ns.
@@ -401,21 +405,21 @@ en and short-pulse cases at transistor level. No word read wrong in its runs. It
        (fs_hot). Read access was 7.67 and 8.28 ns. dout came out right only because the output
        latch set late while the strobe was still high, and an undecided latch restores a zero.
      - High
-     - A 3.6 fF MIM on each sense node lifts the common mode at sae. In the access bench both
-       corners then decide fully by the strobe (latch_decided_frac 1.00 at ss_cold and fs_hot),
-       with read access 5.01 and 4.35 ns. 7 fF also decided but the offset sigma rose to 10.6 mV,
-       and an LVT input pair with a larger coupling MIM made fs_hot worse (17.5 ns), so neither
-       was kept.
+     - Not fixed. Three attempts are recorded in doc/failures.md: 7 fF sense-node MIMs decided
+       every zero by the strobe but raised the offset sigma to 10.6 mV, an LVT input pair with a
+       larger body MIM made fs_hot worse (17.5 ns), and 3.6 fF MIMs decided everywhere in the
+       access bench but macro_patterns then read one word wrong at tt, ff_hot and sf_cold.
      - access: latch_decided (q minus qb at the strobe at least VDD/2, right sign, for a stored
-       one and a stored zero) at every corner, a new row.
+       one and a stored zero) at every corner, a new row, missed at ss_cold and fs_hot and
+       listed in signoff/pending.
    * - 34
      - The offset bench at ss_cold with both cells at a stored zero's level (-0.04 V) found no
        decision at either bisection bound: the sense nodes sat near 0.5 V, where the latch did
        not regenerate in 20 ns. The sa_offset row is taken with both cells at 0.1 V, where the
        sense nodes sit near 1.2 V, above where a real zero read leaves them.
      - High
-     - Reads do not reach this state, because the reference is a half cell. The sense-node MIMs
-       of finding 33 raise the common mode. The case itself was not run again after them.
+     - Reads do not reach this state, because the reference is a half cell. Not fixed, with
+       finding 33.
      - Open. The offset bench keeps its 0.1 V level; a run at a zero's level at the 1.62 V
        corners is not in CI.
    * - 35
@@ -423,7 +427,7 @@ en and short-pulse cases at transistor level. No word read wrong in its runs. It
        the latch had not regenerated (latch_restore 0.951 at ss_cold with q minus qb at -76 mV).
      - Medium
      - The new row latch_decided judges the separation at the strobe, which latch_restore
-       alone did not.
+       alone did not. It is missed at ss_cold and fs_hot and listed.
      - access: latch_decided and latch_restore at every corner.
    * - 36
      - The body pulse peaked at 0.227 V at fs_hot and 0.253 V at ss_cold, under the plan's
@@ -431,7 +435,7 @@ en and short-pulse cases at transistor level. No word read wrong in its runs. It
        ratio.
      - Low
      - None in this change. A coupling MIM of 2.25 um was tried together with the LVT input
-       pair of finding 33 and not kept with it. The body rows (at most 0.4 V, junction current
+       pair of finding 33 (body 0.297 V at ss_cold, 0.343 V at ff_hot) and not kept with it. The body rows (at most 0.4 V, junction current
        at most 1%) are met.
      - access: body_bias and body_junction at every corner.
    * - 37

@@ -1,6 +1,6 @@
 # Crossing runs
 
-This file is written by scripts/crossings.tcl (`make crossings`) from its own runs of signoff sim on crossings/hembi_crossings.toml, at commit 28f3c51. Each bench ran once at each crossing, on the schematic. The offset bench ran three mismatch samples, so its sigma says only that the latch decides inside the bisection bounds there. Every locked limit applies here as at the corners.
+This file is written by scripts/crossings.tcl (`make crossings`) from its own runs of signoff sim on crossings/hembi_crossings.toml, at commit 332517b. Each bench ran once at each crossing, on the schematic. The offset bench ran three mismatch samples, so its sigma says only that the latch decides inside the bisection bounds there. Every locked limit applies here as at the corners.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Passives |
 | --- | --- | --- | --- | --- |
@@ -18,6 +18,7 @@ This file is written by scripts/crossings.tcl (`make crossings`) from its own ru
 | access | ss_cold_passives_low | latch_restore | 0.952071 |  |
 | access | ss_cold_passives_low | bitline_match | 5.6453 | mV |
 | access | ss_cold_passives_low | vclamp_disturbance | 173.701 | mV |
+| access | ss_cold_passives_low | latch_decided | 0.637003 |  |
 | access | ss_cold_passives_low | latch_reset_order | 1.522 | ns |
 | access | ss_cold_passives_low | unselected_wordline_read | 0.000689022 | V |
 | access | ff_hot_low_supply | read_access | 4.509 | ns |
@@ -28,6 +29,7 @@ This file is written by scripts/crossings.tcl (`make crossings`) from its own ru
 | access | ff_hot_low_supply | latch_restore | 0.91728 |  |
 | access | ff_hot_low_supply | bitline_match | 10.9216 | mV |
 | access | ff_hot_low_supply | vclamp_disturbance | 209.022 | mV |
+| access | ff_hot_low_supply | latch_decided | 0.250594 |  |
 | access | ff_hot_low_supply | latch_reset_order | 1.382 | ns |
 | access | ff_hot_low_supply | unselected_wordline_read | 0.000900477 | V |
 | access | ff_hot_passives_high | read_access | 2.648 | ns |
@@ -38,6 +40,7 @@ This file is written by scripts/crossings.tcl (`make crossings`) from its own ru
 | access | ff_hot_passives_high | latch_restore | 0.987571 |  |
 | access | ff_hot_passives_high | bitline_match | 11.021 | mV |
 | access | ff_hot_passives_high | vclamp_disturbance | 220.435 | mV |
+| access | ff_hot_passives_high | latch_decided | 0.790708 |  |
 | access | ff_hot_passives_high | latch_reset_order | 0.834 | ns |
 | access | ff_hot_passives_high | unselected_wordline_read | 0.00122338 | V |
 | refstart | ss_cold_passives_low | reference_startup | 17.5151 | ns |

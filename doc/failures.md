@@ -45,7 +45,7 @@ The bias block now holds the line between self-refresh bursts. A switch (PMOS W 
 | sf_cold | 10.3 | 10.3 | 3.3 |
 | fs_hot | 12.3 | 12.4 | 2.5 |
 
-The droop comes from the clamps, not from the switch. Between accesses each clamp's drain and source float behind their sen switches, the isolation switch's leakage pulls the source down, and the line follows through the clamp's gate-to-channel capacitance, which is most of the line's capacitance. A hand copy of the bench at ff_hot with every clamp's drain and source held through 1 kohm (an earlier form of the block and of the sense amplifier) drooped by 3.3 mV, and the switch and the discharge stack leaked 1.3 pA and 0.8 pA. A burst therefore keeps its 8-cycle wait (the sequencer's SRF_WAIT stays 8), and the bench has no row, so signoff does not run it in CI. A line held within 5 mV needs the clamp sources held between accesses, or a line capacitance several times the clamps' gates. The held line also slows a cold start: refstart gives vclamp within 5 mV 296 to 521 ns after ref_en over the five corners (77 to 277 ns before), and the wake row still reads its first word at 575.5 ns.
+The droop comes from the clamps, not from the switch. Between accesses each clamp's drain and source float behind their sen switches, the isolation switch's leakage pulls the source down, and the line follows through the clamp's gate-to-channel capacitance, which is most of the line's capacitance. A hand copy of the bench at ff_hot with every clamp's drain and source held through 1 kohm (an earlier form of the block and of the sense amplifier) drooped by 3.3 mV, and the switch and the discharge stack leaked 1.3 pA and 0.8 pA. A burst therefore keeps its 8-cycle wait (the sequencer's SRF_WAIT stays 8), and the bench has no row, so signoff does not run it in CI. A line held within 5 mV needs the clamp sources held between accesses, or a line capacitance several times the clamps' gates. The held line also slows a cold start: in the clean-clone CI run of 332517b refstart gives vclamp within 5 mV 296 to 521 ns after ref_en over the five corners (77 to 277 ns before), and the wake row still reads its first word at 575.5 to 575.6 ns.
 
 With a common-gate clamp whose source moves by about half a volt each access, the line can be held only by its impedance or by capacitance of that size, and the present bias can do neither within the wake time and the self-refresh budget. vclamp_disturbance stays listed with 213 to 287 mV.
 
@@ -79,6 +79,29 @@ Two attempts at the burst energy were made in scratch copies, with the same ener
 
 The array's charge, about 0.1 pC a column and row, goes by hand to recharging the sense node (its 2 um2 latch NMOS gate is most of it), charging the bitline and reference line to the clamp level, the winner's dip in regeneration and the write-back. Sizes that kept the rows took off 6 to 11 pJ at a time, each at the cost of a margin, against the 88 pJ needed, so we expect that meeting 1.2 uW needs a change of architecture (fewer or lower-swing column control lines, a smaller sense node, a shorter reference wait), not sizes. srf_power stays listed.
 
+The third attempt changed the architecture as the second budget plans it: a StrongARM latch that reads the sense nodes through its input pair, minimum inverters on q and qb, an NMOS restore, drst merged into blrst, one body pulse inverter a column with the MIMs scaled to the smaller well, line drivers and gate stages cut to the new loads (sen, sae, blrst and wde drivers from P W 14 to W 4), row_sel decoded and the synchronisers clock-gated in a burst, and vclamp held between bursts. The burst's wait stays at 8 cycles (vclamp_hold, above). srf_power at tt in the clean-clone CI run of commit 332517b against the plan's count and target:
+
+| Branch | First design (pJ) | Count (pJ) | Target (pJ) | Third attempt (pJ) |
+| --- | --- | --- | --- | --- |
+| vdd_array | 52.1 | 30 | 26 | 37.7 |
+| vdd_timing (lines, chain, taps, gate stages) | 69.3 | 46 | 36 | 46.1 |
+| vdd_seq | 29.7 | 8 | 8 | 16.4 |
+| vdd_body | 15.6 | 12 | 10 | 8.2 |
+| vdd_bias | 14.6 | 14.6 | 11 | 15.8 |
+| vdd_wl and vdd_out | 6.9 | 6.5 | 6.5 | 7.0 |
+| Burst | 188.2 | 117 | 97.5 | 131.2 |
+| Idle (nW) | 91 | | 70 | 61 |
+| Average power (uW) | 2.15 | 1.35 | 1.14 | 1.50 |
+
+Every branch but the body and the idle power is over its target, so each is a design failure:
+
+- Array, 11.7 pJ over. A split of the access bench's 16-row burst at tt (scratch copy with a 0 V source on each group, all cells storing zeros) gives 10.7 pJ to the latch's reset PMOS, 9.2 pJ to the sense-node precharge, 8.0 pJ to the local sae buffers and 1.2 pJ to the cross PMOS, of 33.2 pJ. The precharge mostly returns the input pair's kickback: the input gates' channel charge pulls both sense nodes down by 0.6 to 1 V when the latch fires. The local sae buffers (added for the slow-edge failure below) moved about 8 pJ from the line onto the column.
+- Timing, 10 pJ over. The same split gives 25.4 pJ to the line drivers, 9.0 pJ to the long-L chain, 7.3 pJ to the gate stages, 2.7 pJ to the taps and 1.6 pJ to the inputs. The estimated wire (30 fF a line) is about 12 pJ of the drivers' share, and the chain starved from the bias, which the plan counts at under 1 pJ, was not built.
+- Sequencer, 8.4 pJ over. 11 flip-flops are clocked in a burst, but the four clock gates, the port buffers and the 8-cycle wait remain (the plan's 8 pJ assumed a 3-cycle wait).
+- Bias, 4.8 pJ over. The wait stays at 8 cycles, and the held line's switch, timer and latch add a little.
+
+The three attempts at the burst energy: column sizes (11.1 pJ, not kept), the timing block (6.3 pJ, not kept), and this change of architecture (188.2 to 131.2 pJ, 2.15 to 1.50 uW, kept). What remains needs about 27 pJ more off the burst: the starved chain (about 8 pJ), a 3-cycle wait with a line held within 5 mV (bias and sequencer, about 5 to 8 pJ), the drawn column's wire in place of the 30 fF estimates (the plan expects about 6 pJ), and less kickback in the latch. srf_power stays listed with 1.50 uW.
+
 ## StrongARM reading ones as zeros on a slow sae edge
 
 The first cut of the StrongARM latch had its tail and reset PMOS on the shared sae line, which the timing block drives across the 16 columns with a P W 4 / N W 1.5 driver and 30 fF of wire. In the access bench at ff_hot (`signoff sim signoff/hembi.toml access --corner ff_hot`, with a 7 fF MIM on each sense node) words 1 and 3 read 0 in every column. In column 0's one read, d was 115 mV above db just before sae, yet q fell to 0 V. A hand copy of the run shows sae rising in about 0.4 ns, and the latch's internal nodes (drain and drainb) falling together by about 0.5 V in 50 ps while q fell faster than qb. At tt one word read wrong in the same netlist. A single column built from the offset deck's circuit, with its own fast sae, decided right at ff_hot and tt for every signal from 19 to 216 mV, so the latch itself was not at fault. We did not isolate the mechanism further.
@@ -91,7 +114,15 @@ With the precharge PMOS cut to W 0.42, the access bench at ss_cold read words 1 
 
 Fix: the precharge PMOS went back to W 1 (ss_cold then read every word, at 9.43 ns), and the local sae buffer above brought it to 7.67 ns. The low common mode still costs time at 1.62 V: fs_hot reads in 8.28 ns, where a zero's side sits at 0.53 V and the reference side at 1.0 V before sae.
 
-A 7 fF MIM on each sense node (20 fF in all) was tried to lift the common mode. With the local sae buffer, read access fell to 4.98 ns at ss_cold, 4.40 ns at fs_hot and 4.81 ns at sf_cold, and the array branch over the access bench's 16-row burst rose from 33.2 to 36.7 pJ at tt. But the gain from storage node to sense node fell from about 2.8 to 1.0, and the 30 offset samples at tt gave a sigma of 10.63 mV against the 10 mV row (4.82 mV without the MIM, same seeds). The StrongARM's own offset at the sense node is about 10 mV sigma, more than the 1 um2 input pair alone, so the cross pairs take a large share. The MIM was not kept. A smaller MIM, or larger cross pairs with it, was not tried.
+## A zero decided after the strobe at the 1.62 V corners
+
+A review of the StrongARM change wrote out the access bench's waveforms at ss_cold and fs_hot (commit 28f3c51). In the zero reads q minus qb at the strobe was -76 mV and +72 mV, and the loser crossed VDD/2 1.2 to 2.0 ns (ss_cold) and 6.1 ns (fs_hot) after the strobe, after wde had risen. Before sae a zero's side sat near 0.5 V and the reference side near 1.0 V, and the input pair's kickback took both 0.3 V lower when the latch fired, so the higher input sat near the NMOS threshold. Reads still came out right, because the output latch sets late while the strobe is high and an undecided latch restores a zero. The row latch_decided (q minus qb at the strobe at least VDD/2 with the right sign) now holds this, and it misses at ss_cold (0.047) and fs_hot (-0.044). Three attempts, each with `signoff sim signoff/hembi.toml access --corner C` and the offset bench's 30 samples at tt, none kept:
+
+1. A 7 fF MIM on each sense node (about 20 fF in all) to lift the common mode: read access 4.98 ns at ss_cold, 4.40 ns at fs_hot and 4.81 ns at sf_cold, every zero decided by the strobe, and the array branch over the access bench's 16-row burst up from 33.2 to 36.7 pJ at tt. But the gain from storage node to sense node fell from about 2.8 to 1.0, and the offset sigma rose to 10.63 mV against the 10 mV row (4.82 mV without, same seeds).
+2. An LVT input pair (nfet_01v8_lvt, same size) with the body's coupling MIM widened from 2.05 to 2.25 um: latch_decided 0.13 at ss_cold and 0.085 at fs_hot, and read access at fs_hot 17.5 ns.
+3. A 3.6 fF MIM on each sense node: latch_decided 0.996 to 1.002 and read access 2.69 to 5.01 ns at the five corners, offset sigma 6.54 mV. But in a clean-clone run of commit c281f3a, macro_patterns (the macro with its sequencer, at a 5 ns maximum step) read one word as 0x0000 instead of 0x5555 at tt, ff_hot and sf_cold, a stored one read as a zero in every one column. The cause was not found in the time left, and the run was stopped.
+
+The StrongARM's own offset at the sense node is about 10 mV sigma, more than the 1 um2 input pair alone would give, so the cross pairs (NMOS W 1 / L 0.3, PMOS W 1 / L 0.15) take a large share and leave little room to trade gain for common mode. Larger cross pairs with a sense-node MIM, or a comparator whose input pair suits these levels, were not tried. latch_decided stays listed.
 
 ## Long runs stopped inside the refresh burst
 
