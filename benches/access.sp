@@ -15,6 +15,13 @@ hembi read access on the macro, logic inputs from sources
 .param vdd=1.8
 .param burst=450n start=1250n period=50n edge=0.2n
 
+* STEP CONTROL
+* At the default chgtol of 1e-14 the truncation-error check let a StrongARM regenerate inside
+* one step of about 0.25 ns, and the latch could settle the wrong way. 1e-15 keeps its steps
+* between 20 and 80 ps. bypass skips the devices whose terminals did not move, which pays for
+* part of the extra time points.
+.option chgtol=1e-15 bypass=1
+
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vss vss 0 0

@@ -16,6 +16,10 @@ hembi macro with its sequencer, checkerboard and inverse patterns
 .param vdd=1.8
 .param period=50n edge=0.2n
 
+* STEP CONTROL
+* As in the access deck, so that each latch decision is resolved in steps of 20 to 80 ps.
+.option chgtol=1e-15 bypass=1
+
 * SUPPLIES
 vsupply vdd 0 {vdd}
 vss vss 0 0

@@ -4,10 +4,19 @@ xclamp mid vclamp source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1
 xclampb midb vclamp sourceb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
 
 * DRAIN SWITCHES
-* Open with sen. Kept for the offset: at tt the 30 samples give a sigma of 4.8 mV and a mean of
-* -1.05 mV with them, 5.8 mV and -1.20 mV without them (offset bench, same seeds).
+* Open with sen. Kept for the offset: before the sense-node MIMs went in, the 30 samples at tt
+* gave a sigma of 4.8 mV and a mean of -1.05 mV with them, 5.8 mV and -1.20 mV without them
+* (offset bench, same seeds).
 xcasc d sen mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcascb db sen midb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* SENSE-NODE CAPACITORS
+* 3.6 fF each lifts the sense nodes' common mode at sae. Without them a zero's side sat at
+* 0.53 V and the reference side at 1.0 V at fs_hot, and the latch decided a zero only after the
+* strobe. 7 fF decided everywhere but cut the gain to the sense node to about 1 and the offset
+* sigma grew to 10.6 mV (access and offset benches).
+xsensecap d vss sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+xsensecapb db vss sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 
 * ISOLATION
 xisolate source sen bl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -26,8 +35,8 @@ xfiren fire sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * STRONGARM IN ISOLATED WELL
 * The sense nodes reach the latch only through the input gates, so they move by their signal
 * alone. d above db (a stored one) pulls drain down first and leaves q high.
-* Sense node about 13 fF a side, by hand: input gate 8.5, drain switch 1, precharge and
-* equaliser 2.5, wire 1.
+* Sense node about 17 fF a side, by hand: input gate 8.5, MIM 3.6, drain switch 1, precharge
+* and equaliser 2.5, wire 1.
 xtail tail fire vss body sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput drain d tail body sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2 for matching
 xinputb drainb db tail body sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

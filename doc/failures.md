@@ -122,7 +122,29 @@ A review of the StrongARM change wrote out the access bench's waveforms at ss_co
 2. An LVT input pair (nfet_01v8_lvt, same size) with the body's coupling MIM widened from 2.05 to 2.25 um: latch_decided 0.13 at ss_cold and 0.085 at fs_hot, and read access at fs_hot 17.5 ns.
 3. A 3.6 fF MIM on each sense node: latch_decided 0.996 to 1.002 and read access 2.69 to 5.01 ns at the five corners, offset sigma 6.54 mV. But in a clean-clone run of commit c281f3a, macro_patterns (the macro with its sequencer, at a 5 ns maximum step) read one word as 0x0000 instead of 0x5555 at tt, ff_hot and sf_cold, a stored one read as a zero in every one column. The cause was not found in the time left, and the run was stopped.
 
-The StrongARM's own offset at the sense node is about 10 mV sigma, more than the 1 um2 input pair alone would give, so the cross pairs (NMOS W 1 / L 0.3, PMOS W 1 / L 0.15) take a large share and leave little room to trade gain for common mode. Larger cross pairs with a sense-node MIM, or a comparator whose input pair suits these levels, were not tried. latch_decided stays listed.
+The StrongARM's own offset at the sense node is about 10 mV sigma, more than the 1 um2 input pair alone would give, so the cross pairs (NMOS W 1 / L 0.3, PMOS W 1 / L 0.15) take a large share and leave little room to trade gain for common mode.
+
+Fix: the third attempt is kept. Its macro_patterns failure was the simulator's step control, not the circuit (next entry): with the step control of that entry the same sense amplifier read every word of macro_patterns at the five corners, and the access bench gave latch_decided 0.998 to 1.000 and read access 2.55 to 4.69 ns (`signoff sim` at each corner on a scratch configuration with the 3.6 fF MIMs, before the commit that put them back).
+
+## Latch decisions inside one time step
+
+A hand copy of macro_patterns at tt with the 3.6 fF sense-node MIMs (the sense amplifier of c281f3a, the deck of 332517b, with the column's inner nodes written out) read word 1 as 0x0000, as the clean-clone run of c281f3a had. In column 0, d was 200 mV above db when sae rose, yet q fell. ngspice had taken a single step of 243 ps from sae at 0.46 V to 1.53 V, and q and qb regenerated inside it. In the access deck at tt (the circuit of 332517b) the step across the decision was 86 ps, and after it the sense nodes alternated by about 7 mV from step to step, which is the trapezoidal rule ringing.
+
+ngspice bounds the truncation error of each charge by reltol times the larger of the charge and chgtol. At the default chgtol of 1e-14 C that bound is larger than the whole charge of a latch node (a few femtofarads at 1.8 V), so with trtol 7 the check hardly limits the step while the latch regenerates. The same run stopped at 1.5 us read word 1 right with chgtol 1e-16 or 1e-15, with trtol 1 and with reltol 1e-4, each resolving the decision in steps of 10 to 90 ps. With bypass alone it also read right, but again across a single 290 ps step.
+
+The access deck at tt with the circuit of 332517b, run by hand from one `signoff sim` folder with only the options changed:
+
+| Step control | read_ns | latch_decided | sense_signal (mV) | line gap (mV) | Time points |
+| --- | --- | --- | --- | --- | --- |
+| default (chgtol 1e-14) | 3.392 | 0.687 | 398 | 35.1 | 4,182 |
+| chgtol 1e-15 | 3.237 | 0.802 | 390 | 3.8 | 7,298 |
+| chgtol 1e-15 and bypass | 3.242 | 0.785 | 400 | 6.0 | 7,304 |
+| chgtol 1e-16 | 3.231 | 0.791 | 394 | 9.5 | 10,948 |
+| reltol 1e-4 and chgtol 1e-16 | 3.214 | 0.799 | 394 | 11.1 | 34,801 |
+
+Fix: the decks that read the latch (access, macro_patterns, macro_srf, retention, wake and the demo) set chgtol 1e-15 and bypass, which skips the evaluation of a device whose terminal voltages moved by less than the tolerances. On the first 1.4 us of macro_patterns (wake and 16 writes, run side by side) the run took 207 s as it was, 172 s with bypass and 252 s with both. The offset deck already runs at reltol 1e-4.
+
+The new step control puts read access, latch_decided and sense_signal within 2% of the last row. The line gap is not settled by it. It is read where both lines still rise fast, and it moves by several millivolts with the step control, so the access bench's figure for bitline_match is not a converged one (see the entry on the lines).
 
 ## Long runs stopped inside the refresh burst
 
