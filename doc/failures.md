@@ -68,6 +68,8 @@ Three changes were tried in scratch copies, each with `signoff sim signoff/hembi
 
 So a load or charge change of a few femtofarads moves the gap by several millivolts either way at one corner or another, and trimming loads did not bring it under 10 mV at every corner. A longer settling time before the wordline was not tried. bitline_match stays listed with 19.1 mV.
 
+Every figure above was taken at ngspice's default chgtol, which later proved too loose for this deck (entry on latch decisions below). With the sense-node MIMs and chgtol 1e-15 the deck reads 4.9, 5.7, 7.7, 3.7 and 4.0 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim` on a scratch configuration with the MIMs). A copy of the tt run at reltol 1e-4 and chgtol 1e-16 gives 11.0 mV, and the same for the circuit of 332517b gives 11.1 mV. The gap moves with the step control more than any other figure of the deck, and which node carries the error was not isolated. The row therefore holds the deck's figure to 3.9 mV (10 mV less the 6.1 mV that the deck reads low at tt), and bitline_match stays listed with 11.0 mV at tt. The reference run was made at tt only.
+
 ## Refresh burst energy over the plan's budget
 
 srf_power gives 2.15 uW at tt (CI run of e55d4a7), and the burst alone takes 188.2 pJ of it, where the plan's budget came to 96 to 106 pJ. To see where the charge goes, a copy of the access deck with the macro's supply branches split as in srf_power integrates each supply over its 16-row burst (430 to 1250 ns, tt, `signoff sim signoff/hembi.toml access --corner tt` on the copy). It gives 40.1 pC for the timing block, 27.0 pC for the array, 9.2 pC for the body drivers, 4.3 pC for the bias, 3.3 pC for the wordlines and 0.6 pC for the output latches, 151.9 pJ in all (srf_power's window also holds the reference wake and the sequencer). A second copy with each group of the timing block's devices on its own 0 V source (the groups add up to the block's supply) splits the block's 40.1 pC into 23.6 pC for the line drivers, 7.4 pC for the gate stages in front of them, 5.3 pC for the delay chain, 2.6 pC for the tap inverters and 1.2 pC for the rest. The drivers' charge is nearly all column load (sen 4.6, sae 4.9, pre_n 2.9, blrst 2.7, wde 2.5, drst 1.9, bpulse 1.8, wlen 1.8 and dwl 0.6 pC), and current flowing through a driver's PMOS and NMOS at once comes to only 0.9 pC over the burst. Summing a PMOS's drain current (@m...[id]) overstates its supply charge, because ngspice reports the current as positive also when the columns push a line above VDD and the charge flows back to the supply (in a two-transistor scratch deck, not kept, a PMOS holding a node coupled to a square wave summed to 1.44 pC while its supply gave none). The plan counted eight column control lines of about 40 fF (17 pJ); sen and sae each switch about 150 fF, and the drivers together take 42 pJ a burst. The bias draws about 5.2 uA through the burst (5 uA planned).
@@ -143,6 +145,8 @@ The access deck at tt with the circuit of 332517b, run by hand from one `signoff
 | reltol 1e-4 and chgtol 1e-16 | 3.214 | 0.799 | 394 | 11.1 | 34,801 |
 
 Fix: the decks that read the latch (access, macro_patterns, macro_srf, retention, wake and the demo) set chgtol 1e-15 and bypass, which skips the evaluation of a device whose terminal voltages moved by less than the tolerances. On the first 1.4 us of macro_patterns (wake and 16 writes, run side by side) the run took 207 s as it was, 172 s with bypass and 252 s with both. The offset deck already runs at reltol 1e-4.
+
+srf_power keeps the default step control and no bypass. It judges no latch output, and a run of it with both options gave the array branch 37.6 against 37.7 pJ in 1.9 times the CPU time, while bypass moved its bias branch from 15.8 to 18.9 pJ.
 
 The new step control puts read access, latch_decided and sense_signal within 2% of the last row. The line gap is not settled by it. It is read where both lines still rise fast, and it moves by several millivolts with the step control, so the access bench's figure for bitline_match is not a converged one (see the entry on the lines).
 
