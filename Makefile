@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/logic.mk
 
-.PHONY: all build test test-measure test-sequencer bench demo signoff check crossings clean
+.PHONY: all build test test-measure test-sequencer bench demo signoff check crossings reference clean
 
 all: build
 
@@ -38,6 +38,22 @@ check: build test signoff
 # The crossings are a record, not part of CI.
 crossings: build
 	tclsh scripts/crossings.tcl build/crossings doc/crossings.md
+
+# The access deck at tt, then the same run folder again at reltol 1e-4 and chgtol 1e-16, for
+# the line gap that the deck's own step control does not settle. About 40 CPU-minutes, not in CI.
+# The deck's own run misses rows (bitline_match, vclamp_disturbance), so its exit status is not
+# the test here; both logs must print every figure that the last step reads.
+reference: build
+	rm -rf build/reference
+	-signoff sim $(CONFIG) access --corner tt --out build/reference
+	sed -i 's/^\.option chgtol=1e-15 bypass=1$$/.option chgtol=1e-16 reltol=1e-4/' build/reference/spec/access/tt/run.sp
+	grep -q '^\.option chgtol=1e-16 reltol=1e-4$$' build/reference/spec/access/tt/run.sp
+	cd build/reference/spec/access/tt && HOME=$(CURDIR)/build/reference/spice ngspice -b run.sp > reference.log 2>&1
+	@for log in run.log reference.log; do \
+		echo "$$log:"; \
+		grep -E '^(read_ns|dd_min_mv|line_gap_mv|latch_decided_frac) =' build/reference/spec/access/tt/$$log; \
+		test $$(grep -cE '^(read_ns|dd_min_mv|line_gap_mv|latch_decided_frac) =' build/reference/spec/access/tt/$$log) -eq 4 || exit 1; \
+	done
 
 clean:
 	rm -rf build

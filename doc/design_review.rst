@@ -25,7 +25,7 @@ Plan review
      - Common-gate clamp on the static line vclamp holds the bitline near 0.3 V. The latch has
        its own tail (sae).
      - access bench: bl_one_v, blr_one_v, bl_zero_v, blr_zero_v at the wordline's 50% point
-       and dd_one_mv, dd_zero_mv just before sae. In the clean-clone CI run of 332517b (StrongARM latch) the lines sit at 0.31 to 0.41 V at the wordline's 50% point at the five corners, below 0.45 V, and 6.9 to 35.1 mV apart where the wordline reaches 10%, so bitline_match is missed and listed. Before sae, d minus db is +328 to +478 mV on the smaller side (sense_signal).
+       and dd_one_mv, dd_zero_mv just before sae. In the clean-clone CI run of 52d22fe (StrongARM latch with 3.6 fF sense-node MIMs, decks at chgtol 1e-15) the lines sit at 0.32 to 0.43 V at the wordline's 50% point at the five corners, below 0.45 V, and 3.7 to 7.7 mV apart where the wordline reaches 10%. A run of the tt deck at reltol 1e-4 and chgtol 1e-16 (`make reference`) gives 11.0 mV there, so bitline_match is missed and listed. Before sae, d minus db is 186 to 268 mV on the smaller side (sense_signal).
    * - 2
      - A switched sense-current bias line charged from 2 uA far too slowly and could pull the
        reference toward its zero-current point.
@@ -33,7 +33,7 @@ Plan review
      - vclamp is static while ref_en is high and decoupled by a MIM. Each column switches its
        clamp with a series device on sen.
      - refstart bench (start_ns, vclamp_settle_ns) and access bench (vclamp_disturb_mv over
-       16 back-to-back reads). In the clean-clone CI run of 332517b: reference current at 90% in 8.7 to 17.5 ns, vclamp within 5 mV in 296 to 521 ns after a cold start (the held line's switch and timer), and vclamp moving by 170 to 223 mV over the burst and four reads, which is open and listed.
+       16 back-to-back reads). In the clean-clone CI run of 52d22fe: reference current at 90% in 8.7 to 17.5 ns, vclamp within 5 mV in 296 to 521 ns after a cold start (the held line's switch and timer), and vclamp moving by 194 to 246 mV over the burst and four reads, which is open and listed.
    * - 3
      - The latch was released before the charge arrived and the strobe caught it unresolved.
      - Critical
@@ -317,7 +317,7 @@ that followed.
      - Lines budgeted at 28 pJ and the chain, taps and gate stages at 12 pJ, the rest taken from
        the latch (finding 28). drst merged into blrst, drivers and gate stages cut to the new
        loads, the column's gate load on sen, sae, pre_n, blrst, wde and bpulse reduced.
-     - srf_power: energy_vtiming_pj, 46.1 pJ against 36 pJ (CI run of 332517b). The access
+     - srf_power: energy_vtiming_pj, 46.0 pJ against 36 pJ (CI run of 52d22fe). The access
        bench's 16-row burst split by group at tt gives the line drivers 25.4 pJ and the chain,
        taps, gate stages and inputs 20.6 pJ.
    * - 25
@@ -326,7 +326,7 @@ that followed.
      - High
      - row_sel decoded from a 4-bit row register and act, the six synchroniser flip-flops on a
        clock gate closed in a burst, so 11 flip-flops are clocked in a burst.
-     - srf_power: energy_vseq_pj, 16.4 pJ against 8 pJ (CI run of 332517b), over because the
+     - srf_power: energy_vseq_pj, 16.4 pJ against 8 pJ (CI run of 52d22fe), over because the
        wait stays at 8 cycles; tests/seq_modes_tb.sv (row_sel one-hot or zero at every edge, srf
        falling at every row of a burst).
    * - 26
@@ -343,13 +343,13 @@ that followed.
      - The line is held behind a switch with a settling timer, and the replica node is emptied
        so the start-up detector kicks the multiplier. The wait stays at 8 cycles (finding 29).
      - vclamp_hold at the five corners (18 mV off at row 0 after 3 cycles at ff_hot); srf_power:
-       energy_vbias_pj, 15.8 pJ against 11 pJ (CI run of 332517b).
+       energy_vbias_pj, 15.2 pJ against 11 pJ (CI run of 52d22fe).
    * - 28
      - A 20 fF sense node that still regenerates costs about 39 pJ a burst in the array.
      - Medium
      - StrongARM latch reading the sense nodes through its input pair, minimum inverters on q
        and qb in front of the select and the output latch.
-     - srf_power: energy_varray_pj, 37.7 pJ against 26 pJ (CI run of 332517b); sa_offset,
+     - srf_power: energy_varray_pj, 39.9 pJ against 26 pJ (CI run of 52d22fe); sa_offset,
        sense_signal and read_access at every corner.
    * - 29
      - A 3-cycle wait needs vclamp within 5 mV 150 ns after ref_en, but the line (about
@@ -405,13 +405,13 @@ en and short-pulse cases at transistor level. No word read wrong in its runs. It
        (fs_hot). Read access was 7.67 and 8.28 ns. dout came out right only because the output
        latch set late while the strobe was still high, and an undecided latch restores a zero.
      - High
-     - Not fixed. Three attempts are recorded in doc/failures.md: 7 fF sense-node MIMs decided
-       every zero by the strobe but raised the offset sigma to 10.6 mV, an LVT input pair with a
-       larger body MIM made fs_hot worse (17.5 ns), and 3.6 fF MIMs decided everywhere in the
-       access bench but macro_patterns then read one word wrong at tt, ff_hot and sf_cold.
+     - A 3.6 fF MIM on each sense node, the third of the attempts in doc/failures.md. The word
+       that macro_patterns read wrong with it came from the simulator's step control, which
+       took the latch's regeneration in one step. The decks that read the latch now run at
+       chgtol 1e-15 with bypass.
      - access: latch_decided (q minus qb at the strobe at least VDD/2, right sign, for a stored
-       one and a stored zero) at every corner, a new row, missed at ss_cold and fs_hot and
-       listed in signoff/pending.
+       one and a stored zero) at every corner, 0.998 to 1.000, and read access 2.55 to 4.69 ns
+       in the clean-clone CI run of 52d22fe; macro_patterns 0 word errors at the five corners.
    * - 34
      - The offset bench at ss_cold with both cells at a stored zero's level (-0.04 V) found no
        decision at either bisection bound: the sense nodes sat near 0.5 V, where the latch did

@@ -68,7 +68,7 @@ Three changes were tried in scratch copies, each with `signoff sim signoff/hembi
 
 So a load or charge change of a few femtofarads moves the gap by several millivolts either way at one corner or another, and trimming loads did not bring it under 10 mV at every corner. A longer settling time before the wordline was not tried. bitline_match stays listed with 19.1 mV.
 
-Every figure above was taken at ngspice's default chgtol, which later proved too loose for this deck (entry on latch decisions below). With the sense-node MIMs and chgtol 1e-15 the deck reads 4.9, 5.7, 7.7, 3.7 and 4.0 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim` on a scratch configuration with the MIMs). A copy of the tt run at reltol 1e-4 and chgtol 1e-16 gives 11.0 mV, and the same for the circuit of 332517b gives 11.1 mV. The gap moves with the step control more than any other figure of the deck, and which node carries the error was not isolated. The row therefore holds the deck's figure to 3.9 mV (10 mV less the 6.1 mV that the deck reads low at tt), and bitline_match stays listed with 11.0 mV at tt. The reference run was made at tt only.
+Every figure above was taken at ngspice's default chgtol, which later proved too loose for this deck (entry on latch decisions below). With the sense-node MIMs and chgtol 1e-15 the deck reads 4.9, 5.7, 7.7, 3.7 and 4.0 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim` on a scratch configuration with the MIMs). A copy of the tt run at reltol 1e-4 and chgtol 1e-16 gives 11.0 mV (`make reference` now makes that run), and the same for the circuit of 332517b gives 11.1 mV. The gap moves with the step control more than any other figure of the deck, and which node carries the error was not isolated. The row therefore holds the deck's figure to 3.9 mV (10 mV less the 6.1 mV that the deck reads low at tt), and bitline_match stays listed with 11.0 mV at tt. The reference run was made at tt only.
 
 ## Refresh burst energy over the plan's budget
 
@@ -103,6 +103,8 @@ Every branch but the body and the idle power is over its target, so each is a de
 - Bias, 4.8 pJ over. The wait stays at 8 cycles, and the held line's switch, timer and latch add a little.
 
 The three attempts at the burst energy: column sizes (11.1 pJ, not kept), the timing block (6.3 pJ, not kept), and this change of architecture (188.2 to 131.2 pJ, 2.15 to 1.50 uW, kept). What remains needs about 27 pJ more off the burst: the starved chain (about 8 pJ), a 3-cycle wait with a line held within 5 mV (bias and sequencer, about 5 to 8 pJ), the drawn column's wire in place of the 30 fF estimates (the plan expects about 6 pJ), and less kickback in the latch. srf_power stays listed with 1.50 uW.
+
+The sense-node MIMs that later went back in (entry on a zero decided after the strobe) add to the array branch. In the clean-clone CI run of 52d22fe srf_power gives 1.51 uW, with a burst of 132.7 pJ: array 39.9, timing 46.0, sequencer 16.4, bias 15.2, body 8.2, wordlines 5.2 and output 1.8 pJ, and 61 nW idle.
 
 ## StrongARM reading ones as zeros on a slow sae edge
 
