@@ -16,10 +16,10 @@ hembi read access on the macro, logic inputs from sources
 .param burst=450n start=1250n period=50n edge=0.2n
 
 * STEP CONTROL
-* At the default chgtol of 1e-14 the truncation-error check let a StrongARM regenerate inside
-* one step of about 0.25 ns, and the latch could settle the wrong way. 1e-15 keeps its steps
-* between 20 and 80 ps. bypass skips the devices whose terminals did not move, which pays for
-* part of the extra time points.
+* At the default chgtol of 1e-14 the truncation-error check let the steps grow to about 0.25 ns
+* before sae, and a StrongARM could regenerate inside one step and settle the wrong way. 1e-15
+* keeps the quiet steps short. bypass skips the devices whose terminals did not move, which pays
+* for part of the extra time points.
 .option chgtol=1e-15 bypass=1
 
 * SUPPLIES
@@ -117,12 +117,29 @@ cpin13 dout13 0 20f
 cpin14 dout14 0 20f
 cpin15 dout15 0 20f
 
+
+* SHADOWS OF THE WELL DEVICES, COLUMN 0
+* The drawn column's devices are renumbered by extraction, so their currents can't be probed by
+* name. Each shadow is the schematic's device, driven by copies of the four terminal voltages of
+* its drawn twin (two halves each), so it carries the same drain and junction currents and loads
+* nothing.
+etail_d shadow_tail 0 xmacro.xcolumn0.xsa_tail 0 1
+etail_g shadow_fire 0 xmacro.xcolumn0.xsa_fire 0 1
+etail_b shadow_body 0 xmacro.xcolumn0.body 0 1
+einput_d shadow_drain 0 xmacro.xcolumn0.xsa_drain 0 1
+einput_g shadow_d 0 xmacro.xcolumn0.d 0 1
+einputb_d shadow_drainb 0 xmacro.xcolumn0.xsa_drainb 0 1
+einputb_g shadow_db 0 xmacro.xcolumn0.db 0 1
+xshadowtail shadow_tail shadow_fire vss shadow_body sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshadowinput shadow_drain shadow_d shadow_tail shadow_body sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshadowinputb shadow_drainb shadow_db shadow_tail shadow_body sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.vclamp) v(xmacro.sae) v(xmacro.strobe) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 save v(xmacro.xcolumn0.bl) v(xmacro.xcolumn0.blr) v(xmacro.xcolumn0.d) v(xmacro.xcolumn0.db) v(xmacro.xcolumn0.q) v(xmacro.xcolumn0.qb) v(xmacro.xcolumn0.body) v(xmacro.xcolumn15.body)
-save @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[ibs] @m.xmacro.xcolumn0.xsa.xinput.msky130_fd_pr__nfet_01v8[ibs] @m.xmacro.xcolumn0.xsa.xinputb.msky130_fd_pr__nfet_01v8[ibs]
-save @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[id]
+save @m.xshadowtail.msky130_fd_pr__nfet_01v8[ibs] @m.xshadowinput.msky130_fd_pr__nfet_01v8[ibs] @m.xshadowinputb.msky130_fd_pr__nfet_01v8[ibs]
+save @m.xshadowtail.msky130_fd_pr__nfet_01v8[id]
 tran 20p 1.55u 0 1n
 
 let vh = v(vdd)[0]/2
@@ -200,16 +217,16 @@ let tto = t0 + 6*50e-9
 let tburstend = tburst + 16*50e-9
 meas tran body0 max v(xmacro.xcolumn0.body) from=$&tfrom to=$&tto
 meas tran body15 max v(xmacro.xcolumn15.body) from=$&tfrom to=$&tto
-meas tran ibs0 max @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
-meas tran ibs1 max @m.xmacro.xcolumn0.xsa.xinput.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
-meas tran ibs2 max @m.xmacro.xcolumn0.xsa.xinputb.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
-meas tran itail max @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[id] from=$&tfrom to=$&tto
+meas tran ibs0 max @m.xshadowtail.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
+meas tran ibs1 max @m.xshadowinput.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
+meas tran ibs2 max @m.xshadowinputb.msky130_fd_pr__nfet_01v8[ibs] from=$&tfrom to=$&tto
+meas tran itail max @m.xshadowtail.msky130_fd_pr__nfet_01v8[id] from=$&tfrom to=$&tto
 meas tran burst0 max v(xmacro.xcolumn0.body) from=$&tburst to=$&tburstend
 meas tran burst15 max v(xmacro.xcolumn15.body) from=$&tburst to=$&tburstend
-meas tran burstibs0 max @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
-meas tran burstibs1 max @m.xmacro.xcolumn0.xsa.xinput.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
-meas tran burstibs2 max @m.xmacro.xcolumn0.xsa.xinputb.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
-meas tran burstitail max @m.xmacro.xcolumn0.xsa.xtail.msky130_fd_pr__nfet_01v8[id] from=$&tburst to=$&tburstend
+meas tran burstibs0 max @m.xshadowtail.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
+meas tran burstibs1 max @m.xshadowinput.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
+meas tran burstibs2 max @m.xshadowinputb.msky130_fd_pr__nfet_01v8[ibs] from=$&tburst to=$&tburstend
+meas tran burstitail max @m.xshadowtail.msky130_fd_pr__nfet_01v8[id] from=$&tburst to=$&tburstend
 meas tran vclmax max v(xmacro.vclamp) from=$&tburst to=$&tto
 meas tran vclmin min v(xmacro.vclamp) from=$&tburst to=$&tto
 

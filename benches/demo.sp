@@ -17,7 +17,7 @@ hembi macro with its sequencer, four words written and read back
 .param period=50n edge=0.2n
 
 * STEP CONTROL
-* As in the access deck, so that each latch decision is resolved in steps of 20 to 80 ps.
+* As in the access deck, so that no latch decision falls inside a single time step.
 .option chgtol=1e-15 bypass=1
 
 * SUPPLIES

@@ -8,6 +8,7 @@ hembi sense amplifier offset at the storage node, bisection
 .include ../netlist/wdrv.spice
 .include ../netlist/timing.spice
 .include ../netlist/bias.spice
+.include ../netlist/column.spice
 .param mc_mm_switch=1
 .param vdd=1.8
 .param base=0.1 delta=0
@@ -35,45 +36,15 @@ xenbuf en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xtiming clk act vss vss wlen dwl pre_n sen sae bpulse strobe wde blrst vdd vss hembi_timing
 xbias ref_en en vclamp vdd vss hembi_bias
 
-* BITLINE WITH THE TEST CELL
-xtest bl wlen vss hembi_cell
-xcell1 bl wl_idle vss hembi_cell
-xcell2 bl wl_idle vss hembi_cell
-xcell3 bl wl_idle vss hembi_cell
-xcell4 bl wl_idle vss hembi_cell
-xcell5 bl wl_idle vss hembi_cell
-xcell6 bl wl_idle vss hembi_cell
-xcell7 bl wl_idle vss hembi_cell
-xcell8 bl wl_idle vss hembi_cell
-xcell9 bl wl_idle vss hembi_cell
-xcell10 bl wl_idle vss hembi_cell
-xcell11 bl wl_idle vss hembi_cell
-xcell12 bl wl_idle vss hembi_cell
-xcell13 bl wl_idle vss hembi_cell
-xcell14 bl wl_idle vss hembi_cell
-xcell15 bl wl_idle vss hembi_cell
-vidle wl_idle 0 0
-xwrite bl vss vss blrst vdd vss hembi_wdrv
-cbl bl vss 10f $ bitline wire, as in the column
-
-* REFERENCE LINE WITH AN EQUAL CELL
-xother blr wlen vss hembi_cell
-xdummy blr vss vdd vss hembi_refcell
-xrefreset blr blrst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-cblr blr vss 10f
-
-* SENSE AMPLIFIER
-xsa bl blr d db q qb body vclamp sen sae vdd vss hembi_sa
-xpre d db pre_n vdd hembi_pre
-xbody body bpulse vdd vss hembi_bodydrv
-cd d vss 1f $ sense node wire, as in the column
-cdb db vss 1f
-
-* LATCH OUTPUT INVERTERS, AS IN THE COLUMN
-xonep one qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xonen one qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xzerop zero q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xzeron zero q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* COLUMN WITH TWO EQUAL CELLS
+* The drawn column senses two equal cells of the schematic, one on its bitline and one on its
+* reference line, with its own rows and reference cell held off and its write driver off. The
+* lines and the sense amplifier are the extracted ones, and xcolumn.bl and xcolumn.blr are the
+* extracted netlist's names for them. A drawn cell of the column's own would not be equal to
+* the cell on the reference line, since its storage node couples to the bitline beside it.
+xcolumn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss pre_n vclamp sen sae bpulse vss blrst vss vss one zero vdd vdd vss hembi_column
+xtest xcolumn.bl wlen vss hembi_cell
+xother xcolumn.blr wlen vss hembi_cell
 
 * STORAGE PRESET
 vpreset preset 0 pwl(0 {vdd} 150n {vdd} {150n+edge} 0)
@@ -84,7 +55,7 @@ xsetother xother.storage preset otherlevel vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 
 .control
 set num_threads=1
-save v(vdd) v(d) v(db) v(q) v(qb) v(sae) v(xtest.storage) v(xother.storage)
+save v(vdd) v(xcolumn.d) v(xcolumn.db) v(xcolumn.q) v(xcolumn.qb) v(sae) v(xtest.storage) v(xother.storage)
 let tend = 240e-9
 let tdecide = 220e-9
 
@@ -93,8 +64,8 @@ let high = 0.04
 let steps = 8
 let tstep = 50e-12
 let tmax = 1e-9
-set positive = q
-set negative = qb
+set positive = xcolumn.q
+set negative = xcolumn.qb
 .endc
 .include measure/bisect.ctl
 .control
@@ -105,14 +76,14 @@ let plus = $offset + 0.005
 set plus = "$&plus"
 alterparam delta = $plus
 reset
-save v(vdd) v(d) v(db) v(sae)
+save v(vdd) v(xcolumn.d) v(xcolumn.db) v(sae)
 tran 50p $search_end 0 $search_max
 let vh = v(vdd)[0]/2
 meas tran saerise when v(sae)=$&vh rise=1 td=200n
 let before = saerise - 50e-12
 set before = "$&before"
-meas tran dplus find v(d) at=$before
-meas tran dbplus find v(db) at=$before
+meas tran dplus find v(xcolumn.d) at=$before
+meas tran dbplus find v(xcolumn.db) at=$before
 let ddplus = dplus - dbplus
 set ddplus = "$&ddplus"
 echo "d_before_sae_v = $&dplus"
@@ -123,8 +94,8 @@ set minus = "$&minus"
 alterparam delta = $minus
 reset
 tran 50p $search_end 0 $search_max
-meas tran dminus find v(d) at=$before
-meas tran dbminus find v(db) at=$before
+meas tran dminus find v(xcolumn.d) at=$before
+meas tran dbminus find v(xcolumn.db) at=$before
 let gain = ($ddplus - (dminus - dbminus))/0.01
 echo "gain = $&gain"
 .endc

@@ -35,70 +35,71 @@ vbody vdd vdd_body 0
 vseq vdd vdd_seq 0
 
 * CHECKERBOARD HELD IN THE ARRAY BEFORE ENABLE
-.ic v(xmacro.xcolumn0.xcell0.storage)=0 v(xmacro.xcolumn1.xcell0.storage)=1.0 v(xmacro.xcolumn2.xcell0.storage)=0 v(xmacro.xcolumn3.xcell0.storage)=1.0
-.ic v(xmacro.xcolumn4.xcell0.storage)=0 v(xmacro.xcolumn5.xcell0.storage)=1.0 v(xmacro.xcolumn6.xcell0.storage)=0 v(xmacro.xcolumn7.xcell0.storage)=1.0
-.ic v(xmacro.xcolumn8.xcell0.storage)=0 v(xmacro.xcolumn9.xcell0.storage)=1.0 v(xmacro.xcolumn10.xcell0.storage)=0 v(xmacro.xcolumn11.xcell0.storage)=1.0
-.ic v(xmacro.xcolumn12.xcell0.storage)=0 v(xmacro.xcolumn13.xcell0.storage)=1.0 v(xmacro.xcolumn14.xcell0.storage)=0 v(xmacro.xcolumn15.xcell0.storage)=1.0
-.ic v(xmacro.xcolumn0.xcell1.storage)=1.0 v(xmacro.xcolumn1.xcell1.storage)=0 v(xmacro.xcolumn2.xcell1.storage)=1.0 v(xmacro.xcolumn3.xcell1.storage)=0
-.ic v(xmacro.xcolumn4.xcell1.storage)=1.0 v(xmacro.xcolumn5.xcell1.storage)=0 v(xmacro.xcolumn6.xcell1.storage)=1.0 v(xmacro.xcolumn7.xcell1.storage)=0
-.ic v(xmacro.xcolumn8.xcell1.storage)=1.0 v(xmacro.xcolumn9.xcell1.storage)=0 v(xmacro.xcolumn10.xcell1.storage)=1.0 v(xmacro.xcolumn11.xcell1.storage)=0
-.ic v(xmacro.xcolumn12.xcell1.storage)=1.0 v(xmacro.xcolumn13.xcell1.storage)=0 v(xmacro.xcolumn14.xcell1.storage)=1.0 v(xmacro.xcolumn15.xcell1.storage)=0
-.ic v(xmacro.xcolumn0.xcell2.storage)=0 v(xmacro.xcolumn1.xcell2.storage)=1.0 v(xmacro.xcolumn2.xcell2.storage)=0 v(xmacro.xcolumn3.xcell2.storage)=1.0
-.ic v(xmacro.xcolumn4.xcell2.storage)=0 v(xmacro.xcolumn5.xcell2.storage)=1.0 v(xmacro.xcolumn6.xcell2.storage)=0 v(xmacro.xcolumn7.xcell2.storage)=1.0
-.ic v(xmacro.xcolumn8.xcell2.storage)=0 v(xmacro.xcolumn9.xcell2.storage)=1.0 v(xmacro.xcolumn10.xcell2.storage)=0 v(xmacro.xcolumn11.xcell2.storage)=1.0
-.ic v(xmacro.xcolumn12.xcell2.storage)=0 v(xmacro.xcolumn13.xcell2.storage)=1.0 v(xmacro.xcolumn14.xcell2.storage)=0 v(xmacro.xcolumn15.xcell2.storage)=1.0
-.ic v(xmacro.xcolumn0.xcell3.storage)=1.0 v(xmacro.xcolumn1.xcell3.storage)=0 v(xmacro.xcolumn2.xcell3.storage)=1.0 v(xmacro.xcolumn3.xcell3.storage)=0
-.ic v(xmacro.xcolumn4.xcell3.storage)=1.0 v(xmacro.xcolumn5.xcell3.storage)=0 v(xmacro.xcolumn6.xcell3.storage)=1.0 v(xmacro.xcolumn7.xcell3.storage)=0
-.ic v(xmacro.xcolumn8.xcell3.storage)=1.0 v(xmacro.xcolumn9.xcell3.storage)=0 v(xmacro.xcolumn10.xcell3.storage)=1.0 v(xmacro.xcolumn11.xcell3.storage)=0
-.ic v(xmacro.xcolumn12.xcell3.storage)=1.0 v(xmacro.xcolumn13.xcell3.storage)=0 v(xmacro.xcolumn14.xcell3.storage)=1.0 v(xmacro.xcolumn15.xcell3.storage)=0
-.ic v(xmacro.xcolumn0.xcell4.storage)=0 v(xmacro.xcolumn1.xcell4.storage)=1.0 v(xmacro.xcolumn2.xcell4.storage)=0 v(xmacro.xcolumn3.xcell4.storage)=1.0
-.ic v(xmacro.xcolumn4.xcell4.storage)=0 v(xmacro.xcolumn5.xcell4.storage)=1.0 v(xmacro.xcolumn6.xcell4.storage)=0 v(xmacro.xcolumn7.xcell4.storage)=1.0
-.ic v(xmacro.xcolumn8.xcell4.storage)=0 v(xmacro.xcolumn9.xcell4.storage)=1.0 v(xmacro.xcolumn10.xcell4.storage)=0 v(xmacro.xcolumn11.xcell4.storage)=1.0
-.ic v(xmacro.xcolumn12.xcell4.storage)=0 v(xmacro.xcolumn13.xcell4.storage)=1.0 v(xmacro.xcolumn14.xcell4.storage)=0 v(xmacro.xcolumn15.xcell4.storage)=1.0
-.ic v(xmacro.xcolumn0.xcell5.storage)=1.0 v(xmacro.xcolumn1.xcell5.storage)=0 v(xmacro.xcolumn2.xcell5.storage)=1.0 v(xmacro.xcolumn3.xcell5.storage)=0
-.ic v(xmacro.xcolumn4.xcell5.storage)=1.0 v(xmacro.xcolumn5.xcell5.storage)=0 v(xmacro.xcolumn6.xcell5.storage)=1.0 v(xmacro.xcolumn7.xcell5.storage)=0
-.ic v(xmacro.xcolumn8.xcell5.storage)=1.0 v(xmacro.xcolumn9.xcell5.storage)=0 v(xmacro.xcolumn10.xcell5.storage)=1.0 v(xmacro.xcolumn11.xcell5.storage)=0
-.ic v(xmacro.xcolumn12.xcell5.storage)=1.0 v(xmacro.xcolumn13.xcell5.storage)=0 v(xmacro.xcolumn14.xcell5.storage)=1.0 v(xmacro.xcolumn15.xcell5.storage)=0
-.ic v(xmacro.xcolumn0.xcell6.storage)=0 v(xmacro.xcolumn1.xcell6.storage)=1.0 v(xmacro.xcolumn2.xcell6.storage)=0 v(xmacro.xcolumn3.xcell6.storage)=1.0
-.ic v(xmacro.xcolumn4.xcell6.storage)=0 v(xmacro.xcolumn5.xcell6.storage)=1.0 v(xmacro.xcolumn6.xcell6.storage)=0 v(xmacro.xcolumn7.xcell6.storage)=1.0
-.ic v(xmacro.xcolumn8.xcell6.storage)=0 v(xmacro.xcolumn9.xcell6.storage)=1.0 v(xmacro.xcolumn10.xcell6.storage)=0 v(xmacro.xcolumn11.xcell6.storage)=1.0
-.ic v(xmacro.xcolumn12.xcell6.storage)=0 v(xmacro.xcolumn13.xcell6.storage)=1.0 v(xmacro.xcolumn14.xcell6.storage)=0 v(xmacro.xcolumn15.xcell6.storage)=1.0
-.ic v(xmacro.xcolumn0.xcell7.storage)=1.0 v(xmacro.xcolumn1.xcell7.storage)=0 v(xmacro.xcolumn2.xcell7.storage)=1.0 v(xmacro.xcolumn3.xcell7.storage)=0
-.ic v(xmacro.xcolumn4.xcell7.storage)=1.0 v(xmacro.xcolumn5.xcell7.storage)=0 v(xmacro.xcolumn6.xcell7.storage)=1.0 v(xmacro.xcolumn7.xcell7.storage)=0
-.ic v(xmacro.xcolumn8.xcell7.storage)=1.0 v(xmacro.xcolumn9.xcell7.storage)=0 v(xmacro.xcolumn10.xcell7.storage)=1.0 v(xmacro.xcolumn11.xcell7.storage)=0
-.ic v(xmacro.xcolumn12.xcell7.storage)=1.0 v(xmacro.xcolumn13.xcell7.storage)=0 v(xmacro.xcolumn14.xcell7.storage)=1.0 v(xmacro.xcolumn15.xcell7.storage)=0
-.ic v(xmacro.xcolumn0.xcell8.storage)=0 v(xmacro.xcolumn1.xcell8.storage)=1.0 v(xmacro.xcolumn2.xcell8.storage)=0 v(xmacro.xcolumn3.xcell8.storage)=1.0
-.ic v(xmacro.xcolumn4.xcell8.storage)=0 v(xmacro.xcolumn5.xcell8.storage)=1.0 v(xmacro.xcolumn6.xcell8.storage)=0 v(xmacro.xcolumn7.xcell8.storage)=1.0
-.ic v(xmacro.xcolumn8.xcell8.storage)=0 v(xmacro.xcolumn9.xcell8.storage)=1.0 v(xmacro.xcolumn10.xcell8.storage)=0 v(xmacro.xcolumn11.xcell8.storage)=1.0
-.ic v(xmacro.xcolumn12.xcell8.storage)=0 v(xmacro.xcolumn13.xcell8.storage)=1.0 v(xmacro.xcolumn14.xcell8.storage)=0 v(xmacro.xcolumn15.xcell8.storage)=1.0
-.ic v(xmacro.xcolumn0.xcell9.storage)=1.0 v(xmacro.xcolumn1.xcell9.storage)=0 v(xmacro.xcolumn2.xcell9.storage)=1.0 v(xmacro.xcolumn3.xcell9.storage)=0
-.ic v(xmacro.xcolumn4.xcell9.storage)=1.0 v(xmacro.xcolumn5.xcell9.storage)=0 v(xmacro.xcolumn6.xcell9.storage)=1.0 v(xmacro.xcolumn7.xcell9.storage)=0
-.ic v(xmacro.xcolumn8.xcell9.storage)=1.0 v(xmacro.xcolumn9.xcell9.storage)=0 v(xmacro.xcolumn10.xcell9.storage)=1.0 v(xmacro.xcolumn11.xcell9.storage)=0
-.ic v(xmacro.xcolumn12.xcell9.storage)=1.0 v(xmacro.xcolumn13.xcell9.storage)=0 v(xmacro.xcolumn14.xcell9.storage)=1.0 v(xmacro.xcolumn15.xcell9.storage)=0
-.ic v(xmacro.xcolumn0.xcell10.storage)=0 v(xmacro.xcolumn1.xcell10.storage)=1.0 v(xmacro.xcolumn2.xcell10.storage)=0 v(xmacro.xcolumn3.xcell10.storage)=1.0
-.ic v(xmacro.xcolumn4.xcell10.storage)=0 v(xmacro.xcolumn5.xcell10.storage)=1.0 v(xmacro.xcolumn6.xcell10.storage)=0 v(xmacro.xcolumn7.xcell10.storage)=1.0
-.ic v(xmacro.xcolumn8.xcell10.storage)=0 v(xmacro.xcolumn9.xcell10.storage)=1.0 v(xmacro.xcolumn10.xcell10.storage)=0 v(xmacro.xcolumn11.xcell10.storage)=1.0
-.ic v(xmacro.xcolumn12.xcell10.storage)=0 v(xmacro.xcolumn13.xcell10.storage)=1.0 v(xmacro.xcolumn14.xcell10.storage)=0 v(xmacro.xcolumn15.xcell10.storage)=1.0
-.ic v(xmacro.xcolumn0.xcell11.storage)=1.0 v(xmacro.xcolumn1.xcell11.storage)=0 v(xmacro.xcolumn2.xcell11.storage)=1.0 v(xmacro.xcolumn3.xcell11.storage)=0
-.ic v(xmacro.xcolumn4.xcell11.storage)=1.0 v(xmacro.xcolumn5.xcell11.storage)=0 v(xmacro.xcolumn6.xcell11.storage)=1.0 v(xmacro.xcolumn7.xcell11.storage)=0
-.ic v(xmacro.xcolumn8.xcell11.storage)=1.0 v(xmacro.xcolumn9.xcell11.storage)=0 v(xmacro.xcolumn10.xcell11.storage)=1.0 v(xmacro.xcolumn11.xcell11.storage)=0
-.ic v(xmacro.xcolumn12.xcell11.storage)=1.0 v(xmacro.xcolumn13.xcell11.storage)=0 v(xmacro.xcolumn14.xcell11.storage)=1.0 v(xmacro.xcolumn15.xcell11.storage)=0
-.ic v(xmacro.xcolumn0.xcell12.storage)=0 v(xmacro.xcolumn1.xcell12.storage)=1.0 v(xmacro.xcolumn2.xcell12.storage)=0 v(xmacro.xcolumn3.xcell12.storage)=1.0
-.ic v(xmacro.xcolumn4.xcell12.storage)=0 v(xmacro.xcolumn5.xcell12.storage)=1.0 v(xmacro.xcolumn6.xcell12.storage)=0 v(xmacro.xcolumn7.xcell12.storage)=1.0
-.ic v(xmacro.xcolumn8.xcell12.storage)=0 v(xmacro.xcolumn9.xcell12.storage)=1.0 v(xmacro.xcolumn10.xcell12.storage)=0 v(xmacro.xcolumn11.xcell12.storage)=1.0
-.ic v(xmacro.xcolumn12.xcell12.storage)=0 v(xmacro.xcolumn13.xcell12.storage)=1.0 v(xmacro.xcolumn14.xcell12.storage)=0 v(xmacro.xcolumn15.xcell12.storage)=1.0
-.ic v(xmacro.xcolumn0.xcell13.storage)=1.0 v(xmacro.xcolumn1.xcell13.storage)=0 v(xmacro.xcolumn2.xcell13.storage)=1.0 v(xmacro.xcolumn3.xcell13.storage)=0
-.ic v(xmacro.xcolumn4.xcell13.storage)=1.0 v(xmacro.xcolumn5.xcell13.storage)=0 v(xmacro.xcolumn6.xcell13.storage)=1.0 v(xmacro.xcolumn7.xcell13.storage)=0
-.ic v(xmacro.xcolumn8.xcell13.storage)=1.0 v(xmacro.xcolumn9.xcell13.storage)=0 v(xmacro.xcolumn10.xcell13.storage)=1.0 v(xmacro.xcolumn11.xcell13.storage)=0
-.ic v(xmacro.xcolumn12.xcell13.storage)=1.0 v(xmacro.xcolumn13.xcell13.storage)=0 v(xmacro.xcolumn14.xcell13.storage)=1.0 v(xmacro.xcolumn15.xcell13.storage)=0
-.ic v(xmacro.xcolumn0.xcell14.storage)=0 v(xmacro.xcolumn1.xcell14.storage)=1.0 v(xmacro.xcolumn2.xcell14.storage)=0 v(xmacro.xcolumn3.xcell14.storage)=1.0
-.ic v(xmacro.xcolumn4.xcell14.storage)=0 v(xmacro.xcolumn5.xcell14.storage)=1.0 v(xmacro.xcolumn6.xcell14.storage)=0 v(xmacro.xcolumn7.xcell14.storage)=1.0
-.ic v(xmacro.xcolumn8.xcell14.storage)=0 v(xmacro.xcolumn9.xcell14.storage)=1.0 v(xmacro.xcolumn10.xcell14.storage)=0 v(xmacro.xcolumn11.xcell14.storage)=1.0
-.ic v(xmacro.xcolumn12.xcell14.storage)=0 v(xmacro.xcolumn13.xcell14.storage)=1.0 v(xmacro.xcolumn14.xcell14.storage)=0 v(xmacro.xcolumn15.xcell14.storage)=1.0
-.ic v(xmacro.xcolumn0.xcell15.storage)=1.0 v(xmacro.xcolumn1.xcell15.storage)=0 v(xmacro.xcolumn2.xcell15.storage)=1.0 v(xmacro.xcolumn3.xcell15.storage)=0
-.ic v(xmacro.xcolumn4.xcell15.storage)=1.0 v(xmacro.xcolumn5.xcell15.storage)=0 v(xmacro.xcolumn6.xcell15.storage)=1.0 v(xmacro.xcolumn7.xcell15.storage)=0
-.ic v(xmacro.xcolumn8.xcell15.storage)=1.0 v(xmacro.xcolumn9.xcell15.storage)=0 v(xmacro.xcolumn10.xcell15.storage)=1.0 v(xmacro.xcolumn11.xcell15.storage)=0
-.ic v(xmacro.xcolumn12.xcell15.storage)=1.0 v(xmacro.xcolumn13.xcell15.storage)=0 v(xmacro.xcolumn14.xcell15.storage)=1.0 v(xmacro.xcolumn15.xcell15.storage)=0
+* The storage nodes go by the extracted column's names (xcell0_storage for xcell0.storage).
+.ic v(xmacro.xcolumn0.xcell0_storage)=0 v(xmacro.xcolumn1.xcell0_storage)=1.0 v(xmacro.xcolumn2.xcell0_storage)=0 v(xmacro.xcolumn3.xcell0_storage)=1.0
+.ic v(xmacro.xcolumn4.xcell0_storage)=0 v(xmacro.xcolumn5.xcell0_storage)=1.0 v(xmacro.xcolumn6.xcell0_storage)=0 v(xmacro.xcolumn7.xcell0_storage)=1.0
+.ic v(xmacro.xcolumn8.xcell0_storage)=0 v(xmacro.xcolumn9.xcell0_storage)=1.0 v(xmacro.xcolumn10.xcell0_storage)=0 v(xmacro.xcolumn11.xcell0_storage)=1.0
+.ic v(xmacro.xcolumn12.xcell0_storage)=0 v(xmacro.xcolumn13.xcell0_storage)=1.0 v(xmacro.xcolumn14.xcell0_storage)=0 v(xmacro.xcolumn15.xcell0_storage)=1.0
+.ic v(xmacro.xcolumn0.xcell1_storage)=1.0 v(xmacro.xcolumn1.xcell1_storage)=0 v(xmacro.xcolumn2.xcell1_storage)=1.0 v(xmacro.xcolumn3.xcell1_storage)=0
+.ic v(xmacro.xcolumn4.xcell1_storage)=1.0 v(xmacro.xcolumn5.xcell1_storage)=0 v(xmacro.xcolumn6.xcell1_storage)=1.0 v(xmacro.xcolumn7.xcell1_storage)=0
+.ic v(xmacro.xcolumn8.xcell1_storage)=1.0 v(xmacro.xcolumn9.xcell1_storage)=0 v(xmacro.xcolumn10.xcell1_storage)=1.0 v(xmacro.xcolumn11.xcell1_storage)=0
+.ic v(xmacro.xcolumn12.xcell1_storage)=1.0 v(xmacro.xcolumn13.xcell1_storage)=0 v(xmacro.xcolumn14.xcell1_storage)=1.0 v(xmacro.xcolumn15.xcell1_storage)=0
+.ic v(xmacro.xcolumn0.xcell2_storage)=0 v(xmacro.xcolumn1.xcell2_storage)=1.0 v(xmacro.xcolumn2.xcell2_storage)=0 v(xmacro.xcolumn3.xcell2_storage)=1.0
+.ic v(xmacro.xcolumn4.xcell2_storage)=0 v(xmacro.xcolumn5.xcell2_storage)=1.0 v(xmacro.xcolumn6.xcell2_storage)=0 v(xmacro.xcolumn7.xcell2_storage)=1.0
+.ic v(xmacro.xcolumn8.xcell2_storage)=0 v(xmacro.xcolumn9.xcell2_storage)=1.0 v(xmacro.xcolumn10.xcell2_storage)=0 v(xmacro.xcolumn11.xcell2_storage)=1.0
+.ic v(xmacro.xcolumn12.xcell2_storage)=0 v(xmacro.xcolumn13.xcell2_storage)=1.0 v(xmacro.xcolumn14.xcell2_storage)=0 v(xmacro.xcolumn15.xcell2_storage)=1.0
+.ic v(xmacro.xcolumn0.xcell3_storage)=1.0 v(xmacro.xcolumn1.xcell3_storage)=0 v(xmacro.xcolumn2.xcell3_storage)=1.0 v(xmacro.xcolumn3.xcell3_storage)=0
+.ic v(xmacro.xcolumn4.xcell3_storage)=1.0 v(xmacro.xcolumn5.xcell3_storage)=0 v(xmacro.xcolumn6.xcell3_storage)=1.0 v(xmacro.xcolumn7.xcell3_storage)=0
+.ic v(xmacro.xcolumn8.xcell3_storage)=1.0 v(xmacro.xcolumn9.xcell3_storage)=0 v(xmacro.xcolumn10.xcell3_storage)=1.0 v(xmacro.xcolumn11.xcell3_storage)=0
+.ic v(xmacro.xcolumn12.xcell3_storage)=1.0 v(xmacro.xcolumn13.xcell3_storage)=0 v(xmacro.xcolumn14.xcell3_storage)=1.0 v(xmacro.xcolumn15.xcell3_storage)=0
+.ic v(xmacro.xcolumn0.xcell4_storage)=0 v(xmacro.xcolumn1.xcell4_storage)=1.0 v(xmacro.xcolumn2.xcell4_storage)=0 v(xmacro.xcolumn3.xcell4_storage)=1.0
+.ic v(xmacro.xcolumn4.xcell4_storage)=0 v(xmacro.xcolumn5.xcell4_storage)=1.0 v(xmacro.xcolumn6.xcell4_storage)=0 v(xmacro.xcolumn7.xcell4_storage)=1.0
+.ic v(xmacro.xcolumn8.xcell4_storage)=0 v(xmacro.xcolumn9.xcell4_storage)=1.0 v(xmacro.xcolumn10.xcell4_storage)=0 v(xmacro.xcolumn11.xcell4_storage)=1.0
+.ic v(xmacro.xcolumn12.xcell4_storage)=0 v(xmacro.xcolumn13.xcell4_storage)=1.0 v(xmacro.xcolumn14.xcell4_storage)=0 v(xmacro.xcolumn15.xcell4_storage)=1.0
+.ic v(xmacro.xcolumn0.xcell5_storage)=1.0 v(xmacro.xcolumn1.xcell5_storage)=0 v(xmacro.xcolumn2.xcell5_storage)=1.0 v(xmacro.xcolumn3.xcell5_storage)=0
+.ic v(xmacro.xcolumn4.xcell5_storage)=1.0 v(xmacro.xcolumn5.xcell5_storage)=0 v(xmacro.xcolumn6.xcell5_storage)=1.0 v(xmacro.xcolumn7.xcell5_storage)=0
+.ic v(xmacro.xcolumn8.xcell5_storage)=1.0 v(xmacro.xcolumn9.xcell5_storage)=0 v(xmacro.xcolumn10.xcell5_storage)=1.0 v(xmacro.xcolumn11.xcell5_storage)=0
+.ic v(xmacro.xcolumn12.xcell5_storage)=1.0 v(xmacro.xcolumn13.xcell5_storage)=0 v(xmacro.xcolumn14.xcell5_storage)=1.0 v(xmacro.xcolumn15.xcell5_storage)=0
+.ic v(xmacro.xcolumn0.xcell6_storage)=0 v(xmacro.xcolumn1.xcell6_storage)=1.0 v(xmacro.xcolumn2.xcell6_storage)=0 v(xmacro.xcolumn3.xcell6_storage)=1.0
+.ic v(xmacro.xcolumn4.xcell6_storage)=0 v(xmacro.xcolumn5.xcell6_storage)=1.0 v(xmacro.xcolumn6.xcell6_storage)=0 v(xmacro.xcolumn7.xcell6_storage)=1.0
+.ic v(xmacro.xcolumn8.xcell6_storage)=0 v(xmacro.xcolumn9.xcell6_storage)=1.0 v(xmacro.xcolumn10.xcell6_storage)=0 v(xmacro.xcolumn11.xcell6_storage)=1.0
+.ic v(xmacro.xcolumn12.xcell6_storage)=0 v(xmacro.xcolumn13.xcell6_storage)=1.0 v(xmacro.xcolumn14.xcell6_storage)=0 v(xmacro.xcolumn15.xcell6_storage)=1.0
+.ic v(xmacro.xcolumn0.xcell7_storage)=1.0 v(xmacro.xcolumn1.xcell7_storage)=0 v(xmacro.xcolumn2.xcell7_storage)=1.0 v(xmacro.xcolumn3.xcell7_storage)=0
+.ic v(xmacro.xcolumn4.xcell7_storage)=1.0 v(xmacro.xcolumn5.xcell7_storage)=0 v(xmacro.xcolumn6.xcell7_storage)=1.0 v(xmacro.xcolumn7.xcell7_storage)=0
+.ic v(xmacro.xcolumn8.xcell7_storage)=1.0 v(xmacro.xcolumn9.xcell7_storage)=0 v(xmacro.xcolumn10.xcell7_storage)=1.0 v(xmacro.xcolumn11.xcell7_storage)=0
+.ic v(xmacro.xcolumn12.xcell7_storage)=1.0 v(xmacro.xcolumn13.xcell7_storage)=0 v(xmacro.xcolumn14.xcell7_storage)=1.0 v(xmacro.xcolumn15.xcell7_storage)=0
+.ic v(xmacro.xcolumn0.xcell8_storage)=0 v(xmacro.xcolumn1.xcell8_storage)=1.0 v(xmacro.xcolumn2.xcell8_storage)=0 v(xmacro.xcolumn3.xcell8_storage)=1.0
+.ic v(xmacro.xcolumn4.xcell8_storage)=0 v(xmacro.xcolumn5.xcell8_storage)=1.0 v(xmacro.xcolumn6.xcell8_storage)=0 v(xmacro.xcolumn7.xcell8_storage)=1.0
+.ic v(xmacro.xcolumn8.xcell8_storage)=0 v(xmacro.xcolumn9.xcell8_storage)=1.0 v(xmacro.xcolumn10.xcell8_storage)=0 v(xmacro.xcolumn11.xcell8_storage)=1.0
+.ic v(xmacro.xcolumn12.xcell8_storage)=0 v(xmacro.xcolumn13.xcell8_storage)=1.0 v(xmacro.xcolumn14.xcell8_storage)=0 v(xmacro.xcolumn15.xcell8_storage)=1.0
+.ic v(xmacro.xcolumn0.xcell9_storage)=1.0 v(xmacro.xcolumn1.xcell9_storage)=0 v(xmacro.xcolumn2.xcell9_storage)=1.0 v(xmacro.xcolumn3.xcell9_storage)=0
+.ic v(xmacro.xcolumn4.xcell9_storage)=1.0 v(xmacro.xcolumn5.xcell9_storage)=0 v(xmacro.xcolumn6.xcell9_storage)=1.0 v(xmacro.xcolumn7.xcell9_storage)=0
+.ic v(xmacro.xcolumn8.xcell9_storage)=1.0 v(xmacro.xcolumn9.xcell9_storage)=0 v(xmacro.xcolumn10.xcell9_storage)=1.0 v(xmacro.xcolumn11.xcell9_storage)=0
+.ic v(xmacro.xcolumn12.xcell9_storage)=1.0 v(xmacro.xcolumn13.xcell9_storage)=0 v(xmacro.xcolumn14.xcell9_storage)=1.0 v(xmacro.xcolumn15.xcell9_storage)=0
+.ic v(xmacro.xcolumn0.xcell10_storage)=0 v(xmacro.xcolumn1.xcell10_storage)=1.0 v(xmacro.xcolumn2.xcell10_storage)=0 v(xmacro.xcolumn3.xcell10_storage)=1.0
+.ic v(xmacro.xcolumn4.xcell10_storage)=0 v(xmacro.xcolumn5.xcell10_storage)=1.0 v(xmacro.xcolumn6.xcell10_storage)=0 v(xmacro.xcolumn7.xcell10_storage)=1.0
+.ic v(xmacro.xcolumn8.xcell10_storage)=0 v(xmacro.xcolumn9.xcell10_storage)=1.0 v(xmacro.xcolumn10.xcell10_storage)=0 v(xmacro.xcolumn11.xcell10_storage)=1.0
+.ic v(xmacro.xcolumn12.xcell10_storage)=0 v(xmacro.xcolumn13.xcell10_storage)=1.0 v(xmacro.xcolumn14.xcell10_storage)=0 v(xmacro.xcolumn15.xcell10_storage)=1.0
+.ic v(xmacro.xcolumn0.xcell11_storage)=1.0 v(xmacro.xcolumn1.xcell11_storage)=0 v(xmacro.xcolumn2.xcell11_storage)=1.0 v(xmacro.xcolumn3.xcell11_storage)=0
+.ic v(xmacro.xcolumn4.xcell11_storage)=1.0 v(xmacro.xcolumn5.xcell11_storage)=0 v(xmacro.xcolumn6.xcell11_storage)=1.0 v(xmacro.xcolumn7.xcell11_storage)=0
+.ic v(xmacro.xcolumn8.xcell11_storage)=1.0 v(xmacro.xcolumn9.xcell11_storage)=0 v(xmacro.xcolumn10.xcell11_storage)=1.0 v(xmacro.xcolumn11.xcell11_storage)=0
+.ic v(xmacro.xcolumn12.xcell11_storage)=1.0 v(xmacro.xcolumn13.xcell11_storage)=0 v(xmacro.xcolumn14.xcell11_storage)=1.0 v(xmacro.xcolumn15.xcell11_storage)=0
+.ic v(xmacro.xcolumn0.xcell12_storage)=0 v(xmacro.xcolumn1.xcell12_storage)=1.0 v(xmacro.xcolumn2.xcell12_storage)=0 v(xmacro.xcolumn3.xcell12_storage)=1.0
+.ic v(xmacro.xcolumn4.xcell12_storage)=0 v(xmacro.xcolumn5.xcell12_storage)=1.0 v(xmacro.xcolumn6.xcell12_storage)=0 v(xmacro.xcolumn7.xcell12_storage)=1.0
+.ic v(xmacro.xcolumn8.xcell12_storage)=0 v(xmacro.xcolumn9.xcell12_storage)=1.0 v(xmacro.xcolumn10.xcell12_storage)=0 v(xmacro.xcolumn11.xcell12_storage)=1.0
+.ic v(xmacro.xcolumn12.xcell12_storage)=0 v(xmacro.xcolumn13.xcell12_storage)=1.0 v(xmacro.xcolumn14.xcell12_storage)=0 v(xmacro.xcolumn15.xcell12_storage)=1.0
+.ic v(xmacro.xcolumn0.xcell13_storage)=1.0 v(xmacro.xcolumn1.xcell13_storage)=0 v(xmacro.xcolumn2.xcell13_storage)=1.0 v(xmacro.xcolumn3.xcell13_storage)=0
+.ic v(xmacro.xcolumn4.xcell13_storage)=1.0 v(xmacro.xcolumn5.xcell13_storage)=0 v(xmacro.xcolumn6.xcell13_storage)=1.0 v(xmacro.xcolumn7.xcell13_storage)=0
+.ic v(xmacro.xcolumn8.xcell13_storage)=1.0 v(xmacro.xcolumn9.xcell13_storage)=0 v(xmacro.xcolumn10.xcell13_storage)=1.0 v(xmacro.xcolumn11.xcell13_storage)=0
+.ic v(xmacro.xcolumn12.xcell13_storage)=1.0 v(xmacro.xcolumn13.xcell13_storage)=0 v(xmacro.xcolumn14.xcell13_storage)=1.0 v(xmacro.xcolumn15.xcell13_storage)=0
+.ic v(xmacro.xcolumn0.xcell14_storage)=0 v(xmacro.xcolumn1.xcell14_storage)=1.0 v(xmacro.xcolumn2.xcell14_storage)=0 v(xmacro.xcolumn3.xcell14_storage)=1.0
+.ic v(xmacro.xcolumn4.xcell14_storage)=0 v(xmacro.xcolumn5.xcell14_storage)=1.0 v(xmacro.xcolumn6.xcell14_storage)=0 v(xmacro.xcolumn7.xcell14_storage)=1.0
+.ic v(xmacro.xcolumn8.xcell14_storage)=0 v(xmacro.xcolumn9.xcell14_storage)=1.0 v(xmacro.xcolumn10.xcell14_storage)=0 v(xmacro.xcolumn11.xcell14_storage)=1.0
+.ic v(xmacro.xcolumn12.xcell14_storage)=0 v(xmacro.xcolumn13.xcell14_storage)=1.0 v(xmacro.xcolumn14.xcell14_storage)=0 v(xmacro.xcolumn15.xcell14_storage)=1.0
+.ic v(xmacro.xcolumn0.xcell15_storage)=1.0 v(xmacro.xcolumn1.xcell15_storage)=0 v(xmacro.xcolumn2.xcell15_storage)=1.0 v(xmacro.xcolumn3.xcell15_storage)=0
+.ic v(xmacro.xcolumn4.xcell15_storage)=1.0 v(xmacro.xcolumn5.xcell15_storage)=0 v(xmacro.xcolumn6.xcell15_storage)=1.0 v(xmacro.xcolumn7.xcell15_storage)=0
+.ic v(xmacro.xcolumn8.xcell15_storage)=1.0 v(xmacro.xcolumn9.xcell15_storage)=0 v(xmacro.xcolumn10.xcell15_storage)=1.0 v(xmacro.xcolumn11.xcell15_storage)=0
+.ic v(xmacro.xcolumn12.xcell15_storage)=1.0 v(xmacro.xcolumn13.xcell15_storage)=0 v(xmacro.xcolumn14.xcell15_storage)=1.0 v(xmacro.xcolumn15.xcell15_storage)=0
 
 * HOST PROGRAM
 ahost [h_run h_en h_srf h_cs h_we h_addr0 h_addr1 h_addr2 h_addr3 h_din0 h_din1 h_din2 h_din3 h_din4 h_din5 h_din6 h_din7 h_din8 h_din9 h_din10 h_din11 h_din12 h_din13 h_din14 h_din15] host

@@ -17,7 +17,7 @@ hembi wake-up, enable to the first correct read
 .param period=50n edge=0.2n
 
 * STEP CONTROL
-* As in the access deck, so that each latch decision is resolved in steps of 20 to 80 ps.
+* As in the access deck, so that no latch decision falls inside a single time step.
 .option chgtol=1e-15 bypass=1
 
 * SUPPLIES
@@ -25,7 +25,8 @@ vsupply vdd 0 {vdd}
 vss vss 0 0
 
 * WORD HELD IN ROW 0 BEFORE ENABLE
-.ic v(xmacro.xcolumn0.xcell0.storage)=0 v(xmacro.xcolumn1.xcell0.storage)=1.0 v(xmacro.xcolumn2.xcell0.storage)=0 v(xmacro.xcolumn3.xcell0.storage)=1.0 v(xmacro.xcolumn4.xcell0.storage)=1.0 v(xmacro.xcolumn5.xcell0.storage)=0 v(xmacro.xcolumn6.xcell0.storage)=1.0 v(xmacro.xcolumn7.xcell0.storage)=0 v(xmacro.xcolumn8.xcell0.storage)=0 v(xmacro.xcolumn9.xcell0.storage)=1.0 v(xmacro.xcolumn10.xcell0.storage)=0 v(xmacro.xcolumn11.xcell0.storage)=1.0 v(xmacro.xcolumn12.xcell0.storage)=1.0 v(xmacro.xcolumn13.xcell0.storage)=0 v(xmacro.xcolumn14.xcell0.storage)=1.0 v(xmacro.xcolumn15.xcell0.storage)=0
+* The storage nodes go by the extracted column's names (xcell0_storage for xcell0.storage).
+.ic v(xmacro.xcolumn0.xcell0_storage)=0 v(xmacro.xcolumn1.xcell0_storage)=1.0 v(xmacro.xcolumn2.xcell0_storage)=0 v(xmacro.xcolumn3.xcell0_storage)=1.0 v(xmacro.xcolumn4.xcell0_storage)=1.0 v(xmacro.xcolumn5.xcell0_storage)=0 v(xmacro.xcolumn6.xcell0_storage)=1.0 v(xmacro.xcolumn7.xcell0_storage)=0 v(xmacro.xcolumn8.xcell0_storage)=0 v(xmacro.xcolumn9.xcell0_storage)=1.0 v(xmacro.xcolumn10.xcell0_storage)=0 v(xmacro.xcolumn11.xcell0_storage)=1.0 v(xmacro.xcolumn12.xcell0_storage)=1.0 v(xmacro.xcolumn13.xcell0_storage)=0 v(xmacro.xcolumn14.xcell0_storage)=1.0 v(xmacro.xcolumn15.xcell0_storage)=0
 
 * HOST PROGRAM
 ahost [h_run h_en h_srf h_cs h_we h_addr0 h_addr1 h_addr2 h_addr3 h_din0 h_din1 h_din2 h_din3 h_din4 h_din5 h_din6 h_din7 h_din8 h_din9 h_din10 h_din11 h_din12 h_din13 h_din14 h_din15] host

@@ -25,7 +25,7 @@ Plan review
      - Common-gate clamp on the static line vclamp holds the bitline near 0.3 V. The latch has
        its own tail (sae).
      - access bench: bl_one_v, blr_one_v, bl_zero_v, blr_zero_v at the wordline's 50% point
-       and dd_one_mv, dd_zero_mv just before sae. In the clean-clone CI run of 52d22fe (StrongARM latch with 3.6 fF sense-node MIMs, decks at chgtol 1e-15) the lines sit at 0.32 to 0.43 V at the wordline's 50% point at the five corners, below 0.45 V, and 3.7 to 7.7 mV apart where the wordline reaches 10%. A run of the tt deck at reltol 1e-4 and chgtol 1e-16 (`make reference`) gives 11.0 mV there, so bitline_match is missed and listed. Before sae, d minus db is 186 to 268 mV on the smaller side (sense_signal).
+       and dd_one_mv, dd_zero_mv just before sae. In the clean-clone CI run of 52d22fe (StrongARM latch with 3.6 fF sense-node MIMs, decks at chgtol 1e-15) the lines sit at 0.32 to 0.43 V at the wordline's 50% point at the five corners, below 0.45 V, and 3.7 to 7.7 mV apart where the wordline reaches 10%. Runs of the deck at reltol 1e-4 and chgtol 1e-16 (`make reference CORNER=C`) give 9.6 to 12.1 mV there, over 10 mV at tt, ff_hot and fs_hot, so bitline_match is missed and listed. Before sae, d minus db is 186 to 268 mV on the smaller side (sense_signal).
    * - 2
      - A switched sense-current bias line charged from 2 uA far too slowly and could pull the
        reference toward its zero-current point.
@@ -122,9 +122,13 @@ Second review of the plan
      - No sign-off configuration checks the drawn column's DRC, LVS or extracted read time, so
        a swapped d/db or slow bitline in the layout would pass.
      - High
-     - A configuration of kind analog for hembi_column with DRC, LVS and the read_access,
-       body_bias and body_junction rows on the extracted netlist, when the column is drawn.
-     - Not built yet. The column layout and its configuration are listed in signoff/pending.
+     - signoff/hembi_column.toml, of kind analog, holds the drawn column to DRC and LVS and
+       runs its own read bench on the extracted netlist at the five corners. signoff/hembi.toml
+       lists the drawn column with its layout, so every macro row, read_access, body_bias and
+       body_junction among them, is taken on sixteen extracted columns.
+     - signoff run of both configurations in CI. The planted layout fault
+       (tests/faults/well_strap.patch, the latch well's strap to the body line left out) is
+       caught by lvs.
 
 Review of the first cut
 -----------------------
@@ -408,26 +412,37 @@ en and short-pulse cases at transistor level. No word read wrong in its runs. It
      - A 3.6 fF MIM on each sense node, the third of the attempts in doc/failures.md. The word
        that macro_patterns read wrong with it came from the simulator's step control, which
        took the latch's regeneration in one step. The decks that read the latch now run at
-       chgtol 1e-15 with bypass.
+       chgtol 1e-15 with bypass. On the drawn column the MIMs went out again, because its
+       extracted wire loads the sense nodes as they did, and the strobe waits eight slow
+       stages instead of four for the latch nodes' wire.
      - access: latch_decided (q minus qb at the strobe at least VDD/2, right sign, for a stored
        one and a stored zero) at every corner, 0.998 to 1.000, and read access 2.55 to 4.69 ns
        in the clean-clone CI run of 52d22fe; macro_patterns 0 word errors at the five corners.
+       On the drawn column, latch_decided 0.60 (fs_hot) to 0.99 and read access 3.19 to
+       5.93 ns (clean-clone CI run of 478efed).
    * - 34
      - The offset bench at ss_cold with both cells at a stored zero's level (-0.04 V) found no
        decision at either bisection bound: the sense nodes sat near 0.5 V, where the latch did
        not regenerate in 20 ns. The sa_offset row is taken with both cells at 0.1 V, where the
        sense nodes sit near 1.2 V, above where a real zero read leaves them.
      - High
-     - Reads do not reach this state, because the reference is a half cell. Not fixed, with
-       finding 33.
-     - Open. The offset bench keeps its 0.1 V level; a run at a zero's level at the 1.62 V
-       corners is not in CI.
+     - The 3.6 fF sense-node MIMs of finding 33 lift the sense nodes' common mode at sae.
+     - A copy of the offset deck with both cells at -0.04 V, run at ss_cold with three
+       mismatch samples (`signoff sim` on a scratch configuration, not in CI): the latch
+       decided at both bisection bounds in every sample, the sense nodes sat at 1.17 to 1.22 V
+       before sae, and the offsets were -1.72 to 2.66 mV. The offset bench keeps its 0.1 V
+       level. That run was on the schematic column with the MIMs. On the drawn column without
+       them, the same case with all 30 samples at ss_cold (scratch configuration
+       build/scratch/f34/zero.toml, not in CI) decided in every sample, with the sense nodes at
+       0.97 to 1.16 V before sae and offsets of -9.5 to +11.7 mV (sigma 5.54 mV).
    * - 35
      - latch_restore and winner_min_v were taken only up to the strobe, so they passed while
        the latch had not regenerated (latch_restore 0.951 at ss_cold with q minus qb at -76 mV).
      - Medium
      - The new row latch_decided judges the separation at the strobe, which latch_restore
-       alone did not. It is missed at ss_cold and fs_hot and listed.
+       alone did not. It missed at ss_cold and fs_hot until the MIMs of finding 33 went
+       in, and on the drawn column until the strobe waited eight stages. It is met at every
+       corner now.
      - access: latch_decided and latch_restore at every corner.
    * - 36
      - The body pulse peaked at 0.227 V at fs_hot and 0.253 V at ss_cold, under the plan's

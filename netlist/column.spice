@@ -49,11 +49,4 @@ xaoin4 lower2 one vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * WRITE
 xwrite bl data wde blrst vdd vss hembi_wdrv
 
-* WIRE ESTIMATES
-cbl bl vss 10f $ bitline, 70 um of metal 1 over 16 cells
-cblr blr vss 10f $ reference line, drawn alongside the bitline
-cd d vss 1f $ sense node, inside the sense amplifier
-cdb db vss 1f
-cone one vss 3f $ to the output latch
-czero zero vss 3f
 .ends

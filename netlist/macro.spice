@@ -100,32 +100,50 @@ xdout14 one14 zero14 strobe dout14 vdd_out vss hembi_dout
 xdout15 one15 zero15 strobe dout15 vdd_out vss hembi_dout
 
 * WIRE ESTIMATES
-cwl0 wl0 vss 15f $ wordline across 16 columns of 4.5 um
-cwl1 wl1 vss 15f $ wordline across 16 columns of 4.5 um
-cwl2 wl2 vss 15f $ wordline across 16 columns of 4.5 um
-cwl3 wl3 vss 15f $ wordline across 16 columns of 4.5 um
-cwl4 wl4 vss 15f $ wordline across 16 columns of 4.5 um
-cwl5 wl5 vss 15f $ wordline across 16 columns of 4.5 um
-cwl6 wl6 vss 15f $ wordline across 16 columns of 4.5 um
-cwl7 wl7 vss 15f $ wordline across 16 columns of 4.5 um
-cwl8 wl8 vss 15f $ wordline across 16 columns of 4.5 um
-cwl9 wl9 vss 15f $ wordline across 16 columns of 4.5 um
-cwl10 wl10 vss 15f $ wordline across 16 columns of 4.5 um
-cwl11 wl11 vss 15f $ wordline across 16 columns of 4.5 um
-cwl12 wl12 vss 15f $ wordline across 16 columns of 4.5 um
-cwl13 wl13 vss 15f $ wordline across 16 columns of 4.5 um
-cwl14 wl14 vss 15f $ wordline across 16 columns of 4.5 um
-cwl15 wl15 vss 15f $ wordline across 16 columns of 4.5 um
-cdwl dwl vss 15f $ reference wordline across 16 columns, as a row
+* The columns are drawn, so the lines that cross them (wordlines, control lines, vclamp) carry
+* their extracted wire inside each column. What is left is the run from the timing and bias
+* blocks to the first column, and from each column to its output latch.
 cdwlenable dwl_enable vss 15f $ timing block to the reference wordline driver
-cpre_n pre_n vss 30f $ control line across the columns and back to the timing block
-csen sen vss 30f $ control line across the columns and back to the timing block
-csae sae vss 30f $ control line across the columns and back to the timing block
-cbpulse bpulse vss 30f $ control line across the columns and back to the timing block
-cstrobe strobe vss 30f $ control line across the columns and back to the timing block
-cwde wde vss 30f $ control line across the columns and back to the timing block
-cblrst blrst vss 30f $ control line across the columns and back to the timing block
-cwr_b wr_b vss 30f $ control line across the columns and back to the timing block
 cwlen wlen vss 30f $ wordline enable to the 16 drivers
-cvclamp vclamp vss 50f $ vclamp across the columns
+cpre_n pre_n vss 10f $ timing block to the first column
+csen sen vss 10f $ timing block to the first column
+csae sae vss 10f $ timing block to the first column
+cbpulse bpulse vss 10f $ timing block to the first column
+cstrobe strobe vss 30f $ timing block along the 16 output latches
+cwde wde vss 10f $ timing block to the first column
+cblrst blrst vss 10f $ timing block to the first column
+cwr_b wr_b vss 10f $ input buffer to the first column
+cvclamp vclamp vss 10f $ bias block to the first column
+cone0 one0 vss 3f $ column to its output latch
+czero0 zero0 vss 3f
+cone1 one1 vss 3f $ column to its output latch
+czero1 zero1 vss 3f
+cone2 one2 vss 3f $ column to its output latch
+czero2 zero2 vss 3f
+cone3 one3 vss 3f $ column to its output latch
+czero3 zero3 vss 3f
+cone4 one4 vss 3f $ column to its output latch
+czero4 zero4 vss 3f
+cone5 one5 vss 3f $ column to its output latch
+czero5 zero5 vss 3f
+cone6 one6 vss 3f $ column to its output latch
+czero6 zero6 vss 3f
+cone7 one7 vss 3f $ column to its output latch
+czero7 zero7 vss 3f
+cone8 one8 vss 3f $ column to its output latch
+czero8 zero8 vss 3f
+cone9 one9 vss 3f $ column to its output latch
+czero9 zero9 vss 3f
+cone10 one10 vss 3f $ column to its output latch
+czero10 zero10 vss 3f
+cone11 one11 vss 3f $ column to its output latch
+czero11 zero11 vss 3f
+cone12 one12 vss 3f $ column to its output latch
+czero12 zero12 vss 3f
+cone13 one13 vss 3f $ column to its output latch
+czero13 zero13 vss 3f
+cone14 one14 vss 3f $ column to its output latch
+czero14 zero14 vss 3f
+cone15 one15 vss 3f $ column to its output latch
+czero15 zero15 vss 3f
 .ends

@@ -10,14 +10,6 @@ xclampb midb vclamp sourceb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 a
 xcasc d sen mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcascb db sen midb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* SENSE-NODE CAPACITORS
-* 3.6 fF each lifts the sense nodes' common mode at sae. Without them a zero's side sat at
-* 0.53 V and the reference side at 1.0 V at fs_hot, and the latch decided a zero only after the
-* strobe. 7 fF decided everywhere but cut the gain to the sense node to about 1 and the offset
-* sigma grew to 10.6 mV (access and offset benches).
-xsensecap d vss sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
-xsensecapb db vss sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
-
 * ISOLATION
 xisolate source sen bl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xisolateb sourceb sen blr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -33,16 +25,18 @@ xfirep fire sae_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3
 xfiren fire sae_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * STRONGARM IN ISOLATED WELL
+* The well's junction to the deep n-well has no device here. Magic has no pw2dn device to
+* extract, so the drawn column carries it as the extracted well-to-deep-n-well capacitance
+* (about 5.9 fF for the 45 um2 well). It stays reverse biased by at least 1.2 V.
 * The sense nodes reach the latch only through the input gates, so they move by their signal
 * alone. d above db (a stored one) pulls drain down first and leaves q high.
-* Sense node about 17 fF a side, by hand: input gate 8.5, MIM 3.6, drain switch 1, precharge
-* and equaliser 2.5, wire 1.
+* Sense node about 18 fF a side: input gate 8.5, drain switch 1, precharge and equaliser 2.5 by
+* hand, and 5.9 fF of wire in the drawn column's extraction.
 xtail tail fire vss body sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinput drain d tail body sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2 for matching
 xinputb drainb db tail body sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcross qb q drain body sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.3 halves their offset, which the input pair's gain divides again
 xcrossb q qb drainb body sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwell body vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=12 perim=14 $ well of 3 x 4 um around tail, input and cross pairs
 
 * CROSS PMOS
 xpull qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -149,17 +149,28 @@ xsaen sae sae_gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2175 a
 xsaep sae sae_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * STROBE AND WRITE DRIVER
-* The strobe follows sae through four slow inverters, about 0.5 ns at tt, by which time the
-* StrongARM has resolved and the column inverters have switched. sae itself waits for sen, so a
-* strobe from a fixed tap could come before the latch in a corner where sen falls late.
+* The strobe follows sae through eight slow inverters, by which time the StrongARM has resolved
+* and the column inverters have switched. sae itself waits for sen, so a strobe from a fixed tap
+* could come before the latch in a corner where sen falls late. Four were enough for the
+* schematic column. With the drawn column's wire on q and qb, q and qb were 0.16 VDD apart at
+* the strobe at fs_hot with four (an earlier routing of the sense block), and on the present
+* routing 0.37 with six and 0.60 with eight.
 xsaedelay1n sae_delay1 sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaedelay1p sae_delay1 sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsaedelay2n sae_delay2 sae_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaedelay2p sae_delay2 sae_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsaedelay3n sae_delay3 sae_delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsaedelay3p sae_delay3 sae_delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsaedelay4n sae_late sae_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsaedelay4p sae_late sae_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsaedelay4n sae_delay4 sae_delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaedelay4p sae_delay4 sae_delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsaedelay5n sae_delay5 sae_delay4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaedelay5p sae_delay5 sae_delay4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsaedelay6n sae_delay6 sae_delay5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaedelay6p sae_delay6 sae_delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsaedelay7n sae_delay7 sae_delay6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaedelay7p sae_delay7 sae_delay6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsaedelay8n sae_late sae_delay7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaedelay8p sae_late sae_delay7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstrobegaten1 strobe_gate tap1 strobegate_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstrobegaten2 strobegate_1 sae_late strobegate_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstrobegaten3 strobegate_2 strobe_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -90,7 +90,7 @@ set dirty [expr {[string trim [exec git status --porcelain netlist benches]] ne 
 set channel [open $doc w]
 puts $channel "# Crossing runs"
 puts $channel ""
-puts $channel "This file is written by scripts/crossings.tcl (`make crossings`) from its own runs of signoff sim on crossings/hembi_crossings.toml, at commit $commit$dirty. Each bench ran once at each crossing, on the schematic. The offset bench ran three mismatch samples, so its sigma says only that the latch decides inside the bisection bounds there. Every locked limit applies here as at the corners."
+puts $channel "This file is written by scripts/crossings.tcl (`make crossings`) from its own runs of signoff sim on crossings/hembi_crossings.toml, at commit $commit$dirty. Each bench ran once at each crossing, with the drawn column extracted and the blocks around it as schematics. The offset bench ran three mismatch samples, so its sigma says only that the latch decides inside the bisection bounds there. Every locked limit applies here as at the corners."
 if {$table_only} {puts $channel "" ; puts $channel "The table was written again (crossings.tcl --table) from the runs already in [file tail $out]/, without running them anew."}
 puts $channel ""
 puts $channel "| Crossing | Process | Supply (V) | Temperature (C) | Passives |"

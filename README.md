@@ -24,36 +24,53 @@ Each column has a clamped-bitline current sense amplifier. A common-gate clamp o
 
 ## Results
 
-All figures are from the schematic (transistor level, estimated wire loads); nothing is drawn or extracted yet. They come from the clean-clone `.ci/run` of commit 52d22fe on an 8-core machine with nothing else running (signoff ran eight simulations at a time), read from its run logs. The decks that read the latch run at chgtol 1e-15 with bypass, because at ngspice's default the latch regenerated inside one time step (doc/failures.md). The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
+The sixteen columns are the drawn column's extracted netlist (Magic, capacitance only). The timing block, bias block, wordline drivers, output latches, input buffers and the sequencer are schematics with their wire estimates, which is why signoff's table says "on the schematic". The figures come from the clean-clone `.ci/run` of commit 71d8ce1 on an 8-core machine (signoff ran eight simulations at a time, and nothing else ran beside it until its last minutes), read from its run logs. The decks that read the latch run at chgtol 1e-15 with bypass, because at ngspice's default the latch regenerated inside one time step (doc/failures.md). The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| column_read_access (drawn column alone): wordline to latch outputs (ns) | 10 | 2.73 | 4.17 | 2.18 | 3.72 | 3.80 | met |
 | function_tt: macro with sequencer through a self-refresh period, word errors | 0 | 0 | | | | | met |
 | patterns: checkerboard and inverse, word errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| read_access: wordline to valid data (ns) | 10 | 3.25 | 4.69 | 2.55 | 4.30 | 4.10 | met |
-| read_access_fast: stretch, at tt (ns) | 5 | 3.25 | | | | | met |
-| body_bias: body peak over a 16-row burst and four reads (V) | 0.4 | 0.278 | 0.261 | 0.291 | 0.263 | 0.234 | met |
-| body_junction: junction current, share of the tail current (%) | 1 | 1e-6 | 3e-7 | 7e-5 | 2e-7 | 3e-5 | met |
-| sa_offset: sigma at the storage node, 30 samples (mV) | 10 | 6.54 | | | | | met (mean +0.48 mV) |
+| read_access: wordline to valid data (ns) | 10 | 4.05 | 5.93 | 3.19 | 5.41 | 5.30 | met |
+| read_access_fast: stretch, at tt (ns) | 5 | 4.05 | | | | | met |
+| body_bias: body peak over a 16-row burst and four reads (V) | 0.4 | 0.265 | 0.257 | 0.273 | 0.244 | 0.232 | met |
+| body_junction: junction current, share of the tail current (%) | 1 | 1e-6 | 2e-7 | 5e-5 | 2e-7 | 4e-5 | met |
+| sa_offset: sigma at the storage node, 30 samples (mV) | 10 | 8.82 | | | | | met (mean +6.3 mV) |
 | retention: 100 us hold at ff_hot, 1.62 V and 1.98 V, word errors | 0 | | | 0 and 0 | | | met |
 | wake: enable to first correct read (ns) | 1000 | 575.4 | 575.4 | 575.4 | 575.4 | 575.4 | met |
 | reference_startup: enable to 90% of the reference current (ns) | 1000 | 11.4 | 17.5 | 8.7 | 16.5 | 15.5 | met |
 | reference_current (project row): after start-up (uA) | 1 to 4 | 2.00 | 1.75 | 2.43 | 1.78 | 2.22 | met |
-| sense_signal (project row): sense-node difference before sae, smaller side (mV) | at least 100 | 209 | 246 | 186 | 199 | 268 | met |
-| latch_restore (project row): winning latch output at the strobe, over VDD | at least 0.9 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| latch_decided (project row): q minus qb at the strobe, right sign, over VDD | at least 0.5 | 1.000 | 1.000 | 1.000 | 1.000 | 0.998 | met |
-| latch_reset_order (project row): sae's fall after the strobe's (ns) | at least 0 | 0.90 | 1.32 | 0.69 | 1.21 | 1.13 | met |
-| unselected_wordline (project row): macro_patterns (V) | 0.2 | 0.0012 | 0.0009 | 0.0018 | 0.0010 | 0.0013 | met |
-| unselected_wordline_read (project row): access bench (V) | 0.2 | 0.0012 | 0.0008 | 0.0018 | 0.0009 | 0.0011 | met |
+| sense_signal (project row): sense-node difference before sae, smaller side (mV) | at least 100 | 174 | 233 | 142 | 166 | 218 | met |
+| latch_restore (project row): winning latch output at the strobe, over VDD | at least 0.9 | 0.998 | 0.991 | 0.999 | 0.999 | 0.984 | met |
+| latch_decided (project row): q minus qb at the strobe, right sign, over VDD | at least 0.5 | 0.981 | 0.807 | 0.993 | 0.996 | 0.598 | met |
+| latch_reset_order (project row): sae's fall after the strobe's (ns) | at least 0 | 0.89 | 1.35 | 0.69 | 1.26 | 1.21 | met |
+| unselected_wordline (project row): macro_patterns (V) | 0.2 | 0.020 | 0.016 | 0.022 | 0.013 | 0.020 | met |
+| unselected_wordline_read (project row): access bench (V) | 0.2 | 0.019 | 0.016 | 0.022 | 0.013 | 0.020 | met |
 | srf_burst_rows (project row): rows refreshed in the srf_power window | 16 | 16 | | | | | met |
-| bitline_match (project row): line gap where the wordline starts (mV) | 10 (3.9 on the deck's figure) | 4.9 | 5.7 | 7.7 | 3.7 | 4.0 | missed, listed: 11.0 mV at tt at reltol 1e-4 and chgtol 1e-16 |
-| vclamp_disturbance (project row): peak to peak over a burst and four reads (mV) | 10 | 206 | 194 | 246 | 216 | 213 | missed, listed |
-| srf_power: self-refresh average power (uW) | 1.2 | 1.51 | | | | | missed, listed with three attempts |
+| bitline_match (project row): line gap where the wordline starts (mV) | 10 (2.8 on the deck's figure) | 5.4 | 5.2 | 3.4 | 5.8 | 5.7 | missed, listed |
+| vclamp_disturbance (project row): peak to peak over a burst and four reads (mV) | 10 | 285 | 239 | 321 | 230 | 286 | missed, listed |
+| srf_power: self-refresh average power (uW) | 1.2 | 2.03 | | | | | missed, listed with three attempts |
 | model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | | | | not built, listed in signoff/pending |
 
-srf_power's burst takes 132.7 pJ (array 39.9, timing 46.0, sequencer 16.4, bias 15.2, body 8.2, wordlines 5.2, output latches 1.8), the idle power is 61 nW and the two ticks 0.26 and 0.28 pJ. doc/failures.md sets each branch against the plan's target. A 3.6 fF MIM on each sense node lifts the common mode at sae, so the StrongARM decides a stored zero before the strobe at every corner. bitline_match is held on the access deck's figure to 3.9 mV, because the deck reads the line gap 6.1 mV low against a run of the tt deck at reltol 1e-4 and chgtol 1e-16 (`make reference`, 11.0 mV at tt). vclamp held between self-refresh bursts comes back within 0.8 to 3.3 mV of its level at row 0 after the 8-cycle wait, but 7.7 to 18 mV after 3 cycles (`signoff sim signoff/hembi.toml vclamp_hold --corner C`, commit c281f3a, whose bias block and sense amplifier this design keeps), so bursts keep the 8-cycle wait; that bench has no row, so CI does not run it. Figures for the design review findings are in doc/design_review.rst. `make crossings` ran on 930f28e, the circuit of 52d22fe (doc/crossings.md): every locked row and latch_decided are met at the three crossings, the stretch read_access_fast too (4.65 ns at ss, 0 C, 1.62 V with res and cap low), and vclamp_disturbance misses as it does at the corners.
+The drawn column alone (signoff/hembi_column.toml, same run) reads in 2.18 to 4.17 ns from its wordline to its latch outputs, and its bitline, reference line and sense nodes carry 17.9, 18.2, 5.9 and 5.9 fF of extracted wire. srf_power's burst takes 179.2 pJ (array 73.4, timing 56.5, sequencer 16.4, bias 13.8, body 10.5, wordlines 6.9, output latches 1.8) and the idle power is 71 nW. On the schematic column with its wire estimates it took 132.7 pJ, and the drawn column's array branch alone is 33.5 pJ heavier. doc/failures.md sets each branch against the plan's target. The schematic's 3.6 fF MIMs on the sense nodes are gone, because the drawn column's wire loads them as much, and the output strobe now waits eight slow inverters instead of four for the drawn latch nodes (doc/failures.md). The offset's mean of +6.3 mV comes from couplings of the drawn sense amplifier that differ between its two sides; a run without mismatch with every extracted capacitor removed gives -0.5 mV (doc/failures.md). bitline_match is held on the access deck's figure to 2.8 mV, 10 mV less the deck's largest step-control error, which the reference runs at reltol 1e-4 and chgtol 1e-16 measured on the schematic column of 52d22fe (`make reference CORNER=C`: 11.0, 9.9, 12.1, 9.6 and 11.2 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot). They were not repeated on the drawn column. vclamp held between self-refresh bursts comes back within 0.8 to 3.3 mV of its level at row 0 after the 8-cycle wait, but 7.7 to 18 mV after 3 cycles (`signoff sim signoff/hembi.toml vclamp_hold --corner C`, commit c281f3a), so bursts keep the 8-cycle wait. That bench loads the line with the schematic sense amplifier and has no row, so CI does not run it. Figures for the design review findings are in doc/design_review.rst. `make crossings` ran on 27015c4, the drawn column of 71d8ce1 (doc/crossings.md): every locked row and latch_decided are met at the three crossings (read access 3.20 to 5.85 ns, latch_decided 0.86 to 0.99), bitline_match (2.9 to 5.2 mV) and vclamp_disturbance miss as they do at the corners, and the stretch read_access_fast misses at ss, 0 C, 1.62 V with res and cap low (5.85 ns).
 
-CI time: the clean-clone `.ci/run` of 52d22fe with shared/ beside it took 44.9 minutes of wall time and 236.1 CPU-minutes (GNU time, nothing else running) and ended SIGNOFF OPEN for both configurations, with the planted fault caught. By bench, summing each run's wall time from its folder: macro_patterns 113, access 42, macro_srf 23, srf_power 21, retention 17, offset 15, wake 10 and refstart under 1 minute. The finer step control took macro_patterns, access and macro_srf up by about 60% against the run of 332517b (71, 26 and 14 minutes). That is far over the aim of 150 CPU-minutes, and by the sum a 2-core machine would take about 118 minutes, close to its 120-minute limit; this was not run. ci_time in signoff/pending lists it.
+CI time: the clean-clone `.ci/run` of 71d8ce1 with shared/ beside it took 68.8 minutes of wall time and 377.1 CPU-minutes (GNU time) and ended SIGNOFF OPEN for hembi, with its planted fault caught, and SIGNOFF PASS for hembi_column, with the layout fault caught. A 30-sample offset run of our own shared the machine for about 6 of its last 8 minutes, while srf_power ran. By bench, summing each run's wall time from its folder: macro_patterns 170, access 63, retention 36, macro_srf 31, srf_power 31 (it starts last and sets the end of the run), offset 23, wake 22 and the column bench 1 minute. The run of 478efed, the same circuit with the presets of wake and srf_power still on the schematic's node names, took 52.4 minutes and 305.8 CPU-minutes. On the schematic column (52d22fe) CI took 44.9 minutes and 236.1 CPU-minutes. That is far over the aim of 150 CPU-minutes, and by the sum a 2-core machine would take about 190 minutes, over its 120-minute limit. ci_time in signoff/pending lists it.
+
+## Column layout
+
+![The drawn column, turned on its side: sense block on the left, write block, then the 16 cells](doc/column_layout.png)
+
+One column is drawn in Magic Tcl from the kit's device generators (`make layout` runs layout/column.tcl and writes build/layout/hembi_column.gds; `make layout-plot` made the plot above). layout/column.tcl stacks three blocks, each drawn by its own file, and joins them with the bitline, reference line, q and qb on metal2 and the supply straps in the margins.
+
+| Block | File | Height (um) | Holds |
+| --- | --- | --- | --- |
+| array | layout/array.tcl | 65.7 | 16 cells at a 3.86 um row pitch on one metal3 bottom plate, the reference line with its 16 dummy drains beside the cells, the reference cell and both line resets |
+| write | layout/write.tcl | 10.1 | write driver, data select and the inverters on q and qb |
+| sense | layout/sense.tcl | 27.5 | clamp pair, isolation and drain switches, precharge, the StrongARM latch in its deep n-well p-well, the local sae buffer and the body driver |
+
+The column is 14.0 um by 104.4 um, 1461.6 um2 (signoff's area figure). Its width is set by the latch's deep n-well with its n-well ring, not by the cell as the plan had it, so sixteen columns are 224 um wide. The clamp pair and the latch input pair are common-centroid quads (A B over B A), the input quad with dummies and the cross-coupled NMOS beside it in the same p-well, and the PMOS are placed symmetrically about the column's centre line. The reference line runs on the same metal and length as the bitline, with its dummy drains beside the cells. The well's junction to the deep n-well is in the extracted netlist as capacitance (Magic has no pw2dn device, doc/failures.md).
+
+signoff/hembi_column.toml holds the drawn column to DRC and LVS and runs benches/column.sp on its extracted netlist: the column alone with the timing block, the bias block and the wordline drivers from their schematics, a one and a zero written and read, and the time from the wordline to the column's latch outputs. Its post script, scripts/netcap.tcl, prints the extracted wiring capacitance of bl, blr, d and db.
 
 ## Use
 
@@ -71,21 +88,22 @@ Run the tests, the build and the whole sign-off, as CI does:
 make check
 ```
 
-Other targets: `make build` (the sequencer's synthesised netlist at transistor level, its event-driven gate model for the macro decks, and the host programs), `make test`, `make bench BENCH=access CORNER=ss_cold` for one bench at one corner, `make reference`, which runs the access deck at tt and then the same run at reltol 1e-4 and chgtol 1e-16 (about 40 CPU-minutes) and prints both runs' read access, sense signal, line gap and latch_decided, and `make crossings`, which runs the access, refstart and offset benches once at the three crossings of crossings/hembi_crossings.toml and writes doc/crossings.md (not part of CI).
+Other targets: `make build` (the column's GDS, the sequencer's synthesised netlist at transistor level, its event-driven gate model for the macro decks, and the host programs), `make layout` (the GDS alone), `make layout-plot` (doc/column_layout.png), `make test`, `make bench BENCH=access CORNER=ss_cold` for one bench at one corner, `make reference CORNER=ss_cold`, which runs the access deck at one corner (tt unless given) and then the same run at reltol 1e-4 and chgtol 1e-16 (about 40 CPU-minutes) and prints both runs' read access, sense signal, line gap and latch_decided, and `make crossings`, which runs the access, refstart and offset benches once at the three crossings of crossings/hembi_crossings.toml and writes doc/crossings.md (not part of CI).
 
 ## Tools
 
-ngspice 45 with XSPICE, Icarus Verilog (the sequencer's mode test), Yosys (with read_slang), Tcl, and the SKY130 PDK under $PDK_ROOT, all as installed on the project's machines. `.ci/run` installs make, Tcl and tcllib from Debian and checks that the others are there.
+ngspice 45 with XSPICE, Icarus Verilog (the sequencer's mode test), Yosys (with read_slang), Magic (the layout), Tcl, and the SKY130 PDK under $PDK_ROOT, all as installed on the project's machines. `.ci/run` installs make, Tcl and tcllib from Debian and checks that the others are there. `make layout-plot` needs the Python with KLayout's module that $PYTHON_EXE names; CI does not run it.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
-| netlist/ | one hand-written SPICE subcircuit per block, and the column and macro levels with wire estimates |
+| netlist/ | one hand-written SPICE subcircuit per block, the column level (the schematic that LVS holds the layout to), and the macro level with its wire estimates |
 | rtl/ | the sequencer, hembi_seq |
 | benches/ | ngspice testbenches, one per row of the specification, vclamp_hold for the held vclamp line, macro_host.sp with the host, sequencer and pin loads that the macro decks share, and benches/measure with the measurement blocks they include |
 | scripts/ | synthesis, the netlister for the synthesised sequencer (transistor level, for srf_power), the generic synthesis and netlister of its event-driven gate model (the other macro decks), and the host programs of the macro benches |
-| signoff/ | the locked limits, the two configurations (hembi.toml for the macro, hembi_column.toml for the drawn column, still without a layout) and the pending list |
+| layout/ | the column's layout: column.tcl stacks the blocks that array.tcl, write.tcl and sense.tcl draw, with drawing helpers in common.tcl |
+| signoff/ | the locked limits, the two configurations (hembi.toml for the macro, hembi_column.toml for the drawn column) and the pending list |
 | crossings/, demo/ | configurations for `make crossings` and `make demo`, which CI does not run |
-| tests/ | known-answer tests of the measurement blocks, the sequencer's mode test, and tests/faults with the planted faults |
-| doc/ | the design review table and the design failures |
+| tests/ | known-answer tests of the measurement blocks and of scripts/netcap.tcl, the sequencer's mode test, and tests/faults with the planted faults |
+| doc/ | the design review table, the design failures and the layout plot |

@@ -68,7 +68,7 @@ Three changes were tried in scratch copies, each with `signoff sim signoff/hembi
 
 So a load or charge change of a few femtofarads moves the gap by several millivolts either way at one corner or another, and trimming loads did not bring it under 10 mV at every corner. A longer settling time before the wordline was not tried. bitline_match stays listed with 19.1 mV.
 
-Every figure above was taken at ngspice's default chgtol, which later proved too loose for this deck (entry on latch decisions below). With the sense-node MIMs and chgtol 1e-15 the deck reads 4.9, 5.7, 7.7, 3.7 and 4.0 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim` on a scratch configuration with the MIMs). A copy of the tt run at reltol 1e-4 and chgtol 1e-16 gives 11.0 mV (`make reference` now makes that run), and the same for the circuit of 332517b gives 11.1 mV. The gap moves with the step control more than any other figure of the deck, and which node carries the error was not isolated. The row therefore holds the deck's figure to 3.9 mV (10 mV less the 6.1 mV that the deck reads low at tt), and bitline_match stays listed with 11.0 mV at tt. The reference run was made at tt only.
+Every figure above was taken at ngspice's default chgtol, which later proved too loose for this deck (entry on latch decisions below). With the sense-node MIMs and chgtol 1e-15 the deck reads 4.9, 5.7, 7.7, 3.7 and 4.0 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim` on a scratch configuration with the MIMs). A copy of the tt run at reltol 1e-4 and chgtol 1e-16 gives 11.0 mV (`make reference` now makes that run), and the same for the circuit of 332517b gives 11.1 mV. The gap moves with the step control more than any other figure of the deck, and which node carries the error was not isolated. `make reference CORNER=C` at the other four corners gives 9.9, 12.1, 9.6 and 11.2 mV at ss_cold, ff_hot, sf_cold and fs_hot, so the deck reads the gap 4.2 to 7.2 mV low, and the lines are within 10 mV at ss_cold and sf_cold only. The same runs put read access, sense_signal and latch_decided within 1.1% of the deck's figures. The row holds the deck's figure to 2.8 mV (10 mV less the 7.2 mV error at fs_hot; it was 3.9 mV while only tt had been run), and bitline_match stays listed with 12.1 mV at ff_hot.
 
 ## Refresh burst energy over the plan's budget
 
@@ -106,6 +106,8 @@ The three attempts at the burst energy: column sizes (11.1 pJ, not kept), the ti
 
 The sense-node MIMs that later went back in (entry on a zero decided after the strobe) add to the array branch. In the clean-clone CI run of 52d22fe srf_power gives 1.51 uW, with a burst of 132.7 pJ: array 39.9, timing 46.0, sequencer 16.4, bias 15.2, body 8.2, wordlines 5.2 and output 1.8 pJ, and 61 nW idle.
 
+On the drawn, extracted column (clean-clone CI run of 71d8ce1) srf_power gives 2.03 uW, with a burst of 179.2 pJ: array 73.4, timing 56.5, sequencer 16.4, bias 13.8, body 10.5, wordlines 6.9 and output 1.8 pJ, and 71 nW idle. The plan expected the drawn wire at about half the estimate and 6 pJ less. It came out the other way: the bitline and reference line carry 17.9 and 18.2 fF against the 10 fF estimates, most of it to vss, whose metal3 plate under the cells' capacitors covers both lines, and the sense nodes 5.9 fF against 1 fF. The control lines' extracted wire was not summed. The array branch grew by 33.5 pJ and the timing branch by 10.5 pJ. The branches were not split by device group on the drawn column.
+
 ## StrongARM reading ones as zeros on a slow sae edge
 
 The first cut of the StrongARM latch had its tail and reset PMOS on the shared sae line, which the timing block drives across the 16 columns with a P W 4 / N W 1.5 driver and 30 fF of wire. In the access bench at ff_hot (`signoff sim signoff/hembi.toml access --corner ff_hot`, with a 7 fF MIM on each sense node) words 1 and 3 read 0 in every column. In column 0's one read, d was 115 mV above db just before sae, yet q fell to 0 V. A hand copy of the run shows sae rising in about 0.4 ns, and the latch's internal nodes (drain and drainb) falling together by about 0.5 V in 50 ps while q fell faster than qb. At tt one word read wrong in the same netlist. A single column built from the offset deck's circuit, with its own fast sae, decided right at ff_hot and tt for every signal from 19 to 216 mV, so the latch itself was not at fault. We did not isolate the mechanism further.
@@ -128,13 +130,13 @@ A review of the StrongARM change wrote out the access bench's waveforms at ss_co
 
 The StrongARM's own offset at the sense node is about 10 mV sigma, more than the 1 um2 input pair alone would give, so the cross pairs (NMOS W 1 / L 0.3, PMOS W 1 / L 0.15) take a large share and leave little room to trade gain for common mode.
 
-Fix: the third attempt is kept. Its macro_patterns failure was the simulator's step control, not the circuit (next entry): with the step control of that entry the same sense amplifier read every word of macro_patterns at the five corners, and the access bench gave latch_decided 0.998 to 1.000 and read access 2.55 to 4.69 ns (`signoff sim` at each corner on a scratch configuration with the 3.6 fF MIMs, before the commit that put them back).
+Fix: the third attempt was kept until the column was drawn (the MIMs then went out again, entry on the sense node loaded by the drawn column's wire). Its macro_patterns failure was the simulator's step control, not the circuit (next entry): with the step control of that entry the same sense amplifier read every word of macro_patterns at the five corners, and the access bench gave latch_decided 0.998 to 1.000 and read access 2.55 to 4.69 ns (`signoff sim` at each corner on a scratch configuration with the 3.6 fF MIMs, before the commit that put them back).
 
 ## Latch decisions inside one time step
 
 A hand copy of macro_patterns at tt with the 3.6 fF sense-node MIMs (the sense amplifier of c281f3a, the deck of 332517b, with the column's inner nodes written out) read word 1 as 0x0000, as the clean-clone run of c281f3a had. In column 0, d was 200 mV above db when sae rose, yet q fell. ngspice had taken a single step of 243 ps from sae at 0.46 V to 1.53 V, and q and qb regenerated inside it. In the access deck at tt (the circuit of 332517b) the step across the decision was 86 ps, and after it the sense nodes alternated by about 7 mV from step to step, which is the trapezoidal rule ringing.
 
-ngspice bounds the truncation error of each charge by reltol times the larger of the charge and chgtol. At the default chgtol of 1e-14 C that bound is larger than the whole charge of a latch node (a few femtofarads at 1.8 V), so with trtol 7 the check hardly limits the step while the latch regenerates. The same run stopped at 1.5 us read word 1 right with chgtol 1e-16 or 1e-15, with trtol 1 and with reltol 1e-4, each resolving the decision in steps of 10 to 90 ps. With bypass alone it also read right, but again across a single 290 ps step.
+ngspice's truncation check (CKTterr, read in a copy of its source) takes for each charge the larger of two tolerances: abstol plus reltol times the capacitor current, and reltol times the larger of the charge and chgtol, divided by the step. The charges of the latch's small devices are well under 1e-14 C, so while the latch is quiet before sae and its currents are tiny, the chgtol term governs, and with trtol 7 it let the steps grow to a few hundred picoseconds. The first step across sae was as long as the last quiet one, and the regeneration fell inside it. During the decision the currents are about 100 uA, so the current term (about 0.1 uA) is the larger one whatever chgtol is. The same run stopped at 1.5 us read word 1 right with chgtol 1e-16 or 1e-15, with trtol 1 and with reltol 1e-4, each resolving the decision in steps of 10 to 90 ps. With bypass alone it also read right, but again across a single 290 ps step.
 
 The access deck at tt with the circuit of 332517b, run by hand from one `signoff sim` folder with only the options changed:
 
@@ -148,7 +150,7 @@ The access deck at tt with the circuit of 332517b, run by hand from one `signoff
 
 Fix: the decks that read the latch (access, macro_patterns, macro_srf, retention, wake and the demo) set chgtol 1e-15 and bypass, which skips the evaluation of a device whose terminal voltages moved by less than the tolerances. On the first 1.4 us of macro_patterns (wake and 16 writes, run side by side) the run took 207 s as it was, 172 s with bypass and 252 s with both. The offset deck already runs at reltol 1e-4.
 
-srf_power keeps the default step control and no bypass. It judges no latch output, and a run of it with both options gave the array branch 37.6 against 37.7 pJ in 1.9 times the CPU time, while bypass moved its bias branch from 15.8 to 18.9 pJ.
+srf_power keeps the default step control and no bypass. It judges no latch output, and a run of it with both options gave the array branch 37.6 against 37.7 pJ in 1.9 times the CPU time, while bypass moved its bias branch from 15.8 to 18.9 pJ. A run of the deck with chgtol 1e-15 alone, to see the energy with the decisions resolved and without bypass, was stopped at 2.6 of its 8.1 us after 41 minutes, so that comparison was not made.
 
 The new step control puts read access, latch_decided and sense_signal within 2% of the last row. The line gap is not settled by it. It is read where both lines still rise fast, and it moves by several millivolts with the step control, so the access bench's figure for bitline_match is not a converged one (see the entry on the lines).
 
@@ -189,3 +191,42 @@ Fix: the strobe comes two delay-chain stages later (tap7 from chain17), and the 
 ## Systematic offset with the clamp drains on the sense nodes
 
 The 30 offset samples at tt had a mean of +3.50 mV at reltol 1e-4, and one run without mismatch gave +3.91 mV. With the drain switches in (see the vclamp entry above) and the latch PMOS then at W 2, `signoff sim signoff/hembi.toml offset --corner tt` gave a mean of +0.23 mV and a sigma of 4.77 mV over the same 30 samples, and a hand copy of its sample 1 without mismatch gave +1.09 mV. With the latch PMOS at W 1, as now, the clean-clone CI run of e55d4a7 gives a mean of +0.25 mV and a sigma of 4.50 mV. The run without mismatch with the latch PMOS put back to W 0.42 also gives +1.09 mV, so the systematic part went with the clamp drains leaving the sense nodes. Which coupling through the clamp carried it was not isolated. The wider PMOS load the sense nodes: the gain from storage node to sense node in that run is 0.96 at W 2 against 1.24 at W 0.42 (the design now has W 1).
+
+## Sense node loaded by the drawn column's wire
+
+The first extraction of the drawn column gave each sense node 5.6 to 6.6 fF of wire against the 1 fF estimate. With the 3.6 fF MIMs still on d and db, the offset bench (`signoff sim signoff/hembi.toml offset --corner tt`, the column's own row 0 as the test cell) gave a gain from storage node to sense node of 0.83, and 28 of the 30 samples a sigma of 14.0 mV and a mean of +12.0 mV. The other two fell outside the bisection's bounds of 40 mV, so the row had no figure. Without the MIMs the same run gave a gain of 1.29, a sigma of 8.72 mV and a mean of +10.9 mV. The MIMs are out, and the wire now adds the capacitance that they added.
+
+## Systematic offset from the drawn column's couplings
+
+Runs of the offset deck without mismatch at tt (one hand copy of a `signoff sim` folder each) put the sense amplifier's offset on the extracted couplings:
+
+| Netlist of the drawn column | Offset at the storage node (mV) | Gain |
+| --- | --- | --- |
+| extracted devices, no extracted capacitors | -0.5 | 3.84 |
+| capacitors to vss only | -2.3 | 2.90 |
+| every capacitor, first layout | +11.4 | 1.14 |
+| every capacitor, levels under the input quad reworked | +6.7 | 1.16 |
+
+The sums of each mirrored pair's capacitance agreed within 0.03 fF, but not their couplings to the lines that switch while the pair is used. In the first layout the drain of the input pair coupled 0.386 fF to fire and its mirror 0.287 fF, and the clamp drain coupled 0.148 fF to sen and its mirror 0.040 fF. Each input drain now runs half its length on either side of the gate levels. The clamp drains' couplings to sen and vclamp, the lines in the array and write blocks (bl couples 0.79 fF to wde, blr 0.06 fF) and the local sae buffer on one side only are not reworked. The sense-node difference before sae is about 120 to 230 mV in the access bench, so +6.7 mV costs margin but not function.
+
+The offset bench now senses two equal cells of the schematic on the drawn lines. The column's own row 0 was not equal to the cell on the reference line, since its storage node couples to the bitline beside it (0.93 fF over the 16 cells), and it read +19.8 mV against +11.4 mV with two equal cells on the first layout.
+
+## Latch undecided at the strobe on the drawn column
+
+The access bench on the extracted column without the sense-node MIMs (`signoff sim signoff/hembi.toml access --corner C`) gave latch_decided 0.70 at tt but 0.32 at ss_cold and 0.16 at fs_hot, and latch_restore 0.82 and 0.89 there. Reads were still right. q and qb carried 7.4 fF of wire each, 2.3 fF of it between the two, which counts twice while they part. vss shields between the two sides took that coupling to 0.59 fF (and the totals to 8.4 fF). With that layout, a strobe behind six slow inverters instead of four gave latch_decided 0.37 at fs_hot and 0.65 at ss_cold, and eight gave 0.60 and 0.81 with latch_restore 0.98 and 0.99 and read access 5.30 and 5.93 ns (hand copies of `signoff sim` folders with only the timing block changed). The timing block now has eight. The input pair's drains still couple 1.2 fF to the sense nodes, which pulls both down when the latch fires, and a shield under the input quad was not tried.
+
+## Latch well junction not extracted
+
+The schematic had the well's junction to the deep n-well as the kit's pw2dn diode. Magic's sky130A extraction has no device for it, so LVS failed with it (netgen found none in the layout). It is out of the schematic. The extracted netlist carries the junction as 5.9 fF from body to vdd, for a drawn well of 45 um2 and 27 um perimeter (the schematic's diode had 12 and 14). The diode's reverse current at 1.2 V or more is not simulated.
+
+## CI time over its budget
+
+The clean-clone CI runs of 52d22fe and 04bb80f took 44.9 and 42.8 minutes and 236 and 210 CPU-minutes, against 43.8 minutes and 171.6 CPU-minutes for this design and the aim of 150. The step control that resolves the latch (see the entry on latch decisions) is the cause. On the first 0.85 us of macro_patterns at tt (the wake and five writes), run by hand from one `signoff sim` folder with only the options changed, the default chgtol with bypass took 1,142 accepted and 292 rejected time points and 7,210 iterations (49 s), and chgtol 1e-15 with bypass 1,936, 734 and 11,347 (78 to 82 s). What remains is the work of each cycle of the whole macro, about 150 accepted and 40 rejected time points a 50 ns cycle at about 7 ms an iteration. The three attempts at a cut that keeps every figure:
+
+- A 5 ns maximum step on the access deck saved about 10% of its time points and moved the line gap, so the deck keeps 1 ns.
+- KLU in place of the default sparse solver. It factors the macro's matrix in about a third of the time, and the access deck at tt took 5.3 minutes against 12.4 side by side with the same figures (read access 3.242 against 3.245 ns, line gap 5.2 against 4.9 mV). At fs_hot, though, the first 0.6 us of the access deck did not finish in 8.6 CPU-minutes with KLU (4.9 without bypass) against 70 s with the default solver, the whole deck at fs_hot and ss_cold had not finished after 24 minutes where the default solver took 9 at fs_hot, and srf_power had not finished after 54 minutes where the default solver, run beside it, took about 43. The decks keep the default solver.
+- Solver options on the same 0.85 us of macro_patterns. itl4 30 gave the same 11,347 iterations, so the rejected points are the truncation check's and not failed Newton steps. xmu 0.4 cut the iterations by 4%, chgtol 3e-15 by 19% (but no run shows that every decision is still resolved at every corner), and Gear (21,018), trtol 1 in place of chgtol (14,772) and no bypass (11,304 iterations in 113 against 82 s) cost more.
+
+The drawn column made it heavier still. The clean-clone CI run of 478efed, the first with sixteen extracted columns in the macro decks, took 52.4 minutes and 305.8 CPU-minutes. By bench, summing each run's wall time from its folder: macro_patterns 143 (113 on the schematic column of 52d22fe), access 55 (42), macro_srf 28 (23), retention 24 (17), offset 20 (15), srf_power 19 (21) and wake 13 (10) minutes. Each extracted column adds 462 capacitors, most of them couplings between its own nets. How much of the extra time they cost was not measured. The run of 71d8ce1, with the presets of wake and srf_power on the extracted names so that both decks ran as meant, took 68.8 minutes and 377.1 CPU-minutes (macro_patterns 170, access 63, retention 36, macro_srf 31, srf_power 31, offset 23 and wake 22 minutes). By the sum a 2-core machine would need about 190 minutes, over its 120-minute limit. No cut was tried on the extracted decks.
+
+ci_time stays in signoff/pending. The CPU-minutes of a run also depend on what runs beside it: the srf_power deck took about 43 minutes at tt beside five to seven other ngspice runs, and 21 minutes in CI, where it starts last and runs mostly alone.
