@@ -7,6 +7,12 @@ include mk/logic.mk
 
 PYTHON_EXE ?= python3
 
+# The simulators' heap in transparent huge pages, where the host gives them on request (madvise):
+# ngspice's device data for sixteen drawn columns outgrows the caches, and the first 0.85 us of
+# macro_patterns at tt took 93 to 96 instead of 107 to 113 CPU-seconds, four runs of each side by
+# side, on the same time points (doc/failures.md). A host without them ignores the setting.
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
+
 .PHONY: all build layout layout-plot test test-measure test-netcap test-sequencer bench demo signoff check crossings reference clean
 
 all: build
@@ -55,8 +61,8 @@ REFERENCE_RUN := $(REFERENCE)/spec/access/$(CORNER)
 reference: build
 	rm -rf $(REFERENCE)
 	-signoff sim $(CONFIG) access --corner $(CORNER) --out $(REFERENCE)
-	sed -i 's/^\.option chgtol=1e-15 bypass=1$$/.option chgtol=1e-16 reltol=1e-4/' $(REFERENCE_RUN)/run.sp
-	grep -q '^\.option chgtol=1e-16 reltol=1e-4$$' $(REFERENCE_RUN)/run.sp
+	sed -i 's/^\.option chgtol=1e-15 bypass=1 klu$$/.option chgtol=1e-16 reltol=1e-4 klu/' $(REFERENCE_RUN)/run.sp
+	grep -q '^\.option chgtol=1e-16 reltol=1e-4 klu$$' $(REFERENCE_RUN)/run.sp
 	cd $(REFERENCE_RUN) && HOME=$(CURDIR)/$(REFERENCE)/spice ngspice -b run.sp > reference.log 2>&1
 	@for log in run.log reference.log; do \
 		echo "$$log:"; \

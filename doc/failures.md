@@ -227,6 +227,16 @@ The clean-clone CI runs of 52d22fe and 04bb80f took 44.9 and 42.8 minutes and 23
 - KLU in place of the default sparse solver. It factors the macro's matrix in about a third of the time, and the access deck at tt took 5.3 minutes against 12.4 side by side with the same figures (read access 3.242 against 3.245 ns, line gap 5.2 against 4.9 mV). At fs_hot, though, the first 0.6 us of the access deck did not finish in 8.6 CPU-minutes with KLU (4.9 without bypass) against 70 s with the default solver, the whole deck at fs_hot and ss_cold had not finished after 24 minutes where the default solver took 9 at fs_hot, and srf_power had not finished after 54 minutes where the default solver, run beside it, took about 43. The decks keep the default solver.
 - Solver options on the same 0.85 us of macro_patterns. itl4 30 gave the same 11,347 iterations, so the rejected points are the truncation check's and not failed Newton steps. xmu 0.4 cut the iterations by 4%, chgtol 3e-15 by 19% (but no run shows that every decision is still resolved at every corner), and Gear (21,018), trtol 1 in place of chgtol (14,772) and no bypass (11,304 iterations in 113 against 82 s) cost more.
 
-The drawn column made it heavier still. The clean-clone CI run of 478efed, the first with sixteen extracted columns in the macro decks, took 52.4 minutes and 305.8 CPU-minutes. By bench, summing each run's wall time from its folder: macro_patterns 143 (113 on the schematic column of 52d22fe), access 55 (42), macro_srf 28 (23), retention 24 (17), offset 20 (15), srf_power 19 (21) and wake 13 (10) minutes. Each extracted column adds 462 capacitors, most of them couplings between its own nets. How much of the extra time they cost was not measured. The run of 71d8ce1, with the presets of wake and srf_power on the extracted names so that both decks ran as meant, took 68.8 minutes and 377.1 CPU-minutes (macro_patterns 170, access 63, retention 36, macro_srf 31, srf_power 31, offset 23 and wake 22 minutes). By the sum a 2-core machine would need about 190 minutes, over its 120-minute limit. No cut was tried on the extracted decks.
+The drawn column made it heavier still. The clean-clone CI run of 478efed, the first with sixteen extracted columns in the macro decks, took 52.4 minutes and 305.8 CPU-minutes. By bench, summing each run's wall time from its folder: macro_patterns 143 (113 on the schematic column of 52d22fe), access 55 (42), macro_srf 28 (23), retention 24 (17), offset 20 (15), srf_power 19 (21) and wake 13 (10) minutes. Each extracted column adds 462 capacitors, most of them couplings between its own nets. How much of the extra time they cost was not measured. The run of 71d8ce1, with the presets of wake and srf_power on the extracted names so that both decks ran as meant, took 68.8 minutes and 377.1 CPU-minutes (macro_patterns 170, access 63, retention 36, macro_srf 31, srf_power 31, offset 23 and wake 22 minutes). By the sum a 2-core machine would need about 190 minutes, over its 120-minute limit.
+
+Three cuts were then tried on the extracted decks, each measured against the same run folders with only the one setting changed:
+
+- KLU in place of the default sparse solver, again. On the extracted decks it did not stall where it had on the schematic column: the access deck took 6.8 and 6.1 minutes at tt and fs_hot against 13.0 and 11.5 with the default solver, side by side, and read 4.059 against 4.051 ns and 5.352 against 5.299 ns. On the first 0.85 us of macro_patterns at tt it took 114 s of transient analysis against 221 s, on 1,931 and 1,942 accepted time points; the matrix factor fell from 76 to 12 s, and loading the devices (82 s, 72% of the run) is now what costs. The whole `signoff run signoff/hembi.toml -j 8` with KLU in every macro deck took 43.4 minutes and 209.6 CPU-minutes (GNU time) against 377.1 for the whole of the run of 71d8ce1, with every row where it was (worst read access 5.955 ns at ss_cold, sa_offset 8.81 mV, wake 575.4 ns, srf_power 2.033 uW, latch_decided 0.572 at fs_hot, patterns, retention and function_tt without an error). By bench: macro_patterns 104, access 41, offset 24, retention 23, macro_srf 20, srf_power 19 and wake 14 minutes. The macro decks keep KLU. The offset deck, one column with its bias and timing blocks, took no less time with it (24 against 23 minutes) and keeps the default solver.
+- chgtol 3e-15 in the access deck, with KLU, at the five corners. Each run took about 5.5 CPU-minutes, but the line gap moved from 5.45, 4.93, 3.61, 4.37 and 6.15 mV to 0.85, 2.06, 3.71, 11.04 and 5.66 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot, and latch_decided at fs_hot fell from 0.572 to 0.527, close to its 0.5. That is the step-control error that the bitline_match row allows for, grown, so the decks keep 1e-15.
+- The heap in transparent huge pages. Each ngspice run of a macro deck holds about 2 GB, and loading the devices, which reads their data each time point, takes most of its time; eight runs share 32 MB of cache. With GLIBC_TUNABLES=glibc.malloc.hugetlb=1 (the host gives huge pages on request) four runs of the first 0.85 us of macro_patterns at tt took 93.0 to 96.5 CPU-seconds against 107.4 to 113.3 for four without it, all eight side by side, on the same 1,931 time points. The Makefile exports it.
+
+Where the time points go was read from the same 0.85 us at tt: a write cycle takes about 240 accepted time points, nearly all in the 10 ns after each clock edge, where the clock buffers, the timing chain, the wordline and the lines switch. Steps there are 20 to 60 ps. The points were not matched one by one against the event-driven sequencer's 50 ps gate events, so how many of them the events force was not measured.
+
+CI_RESULT_PLACEHOLDER
 
 ci_time stays in signoff/pending. The CPU-minutes of a run also depend on what runs beside it: the srf_power deck took about 43 minutes at tt beside five to seven other ngspice runs, and 21 minutes in CI, where it starts last and runs mostly alone.
