@@ -237,6 +237,6 @@ Three cuts were then tried on the extracted decks, each measured against the sam
 
 Where the time points go was read from the same 0.85 us at tt: a write cycle takes about 240 accepted time points, nearly all in the 10 ns after each clock edge, where the clock buffers, the timing chain, the wordline and the lines switch. Steps there are 20 to 60 ps. The points were not matched one by one against the event-driven sequencer's 50 ps gate events, so how many of them the events force was not measured.
 
-CI_RESULT_PLACEHOLDER
+The clean-clone CI run of c398943, with KLU in the macro decks and the heap in huge pages, took 37.8 minutes and 184.7 CPU-minutes (by bench: macro_patterns 95, access 36, offset 24, retention 19, macro_srf 18, srf_power 15 and wake 11 minutes), with every figure where the run of 71d8ce1 had it within the step control's spread (read access 5.955 against 5.93 ns at ss_cold, latch_decided 0.572 against 0.598 at fs_hot, srf_power 2.033 uW). What stays over the aim of 150 is loading the devices at the step control that the latch needs. Fewer time points need a looser control, which moves the figures as chgtol 3e-15 did, and fewer decks or corners would drop rows.
 
 ci_time stays in signoff/pending. The CPU-minutes of a run also depend on what runs beside it: the srf_power deck took about 43 minutes at tt beside five to seven other ngspice runs, and 21 minutes in CI, where it starts last and runs mostly alone.
