@@ -52,9 +52,9 @@ The sixteen columns are the drawn column's extracted netlist (Magic, capacitance
 | srf_power: self-refresh average power (uW) | 1.2 | 2.03 | | | | | missed, listed with three attempts |
 | model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | | | | not built, listed in signoff/pending |
 
-The drawn column alone (signoff/hembi_column.toml, same run) reads in 2.18 to 4.17 ns from its wordline to its latch outputs, and its bitline, reference line and sense nodes carry 17.9, 18.2, 5.9 and 5.9 fF of extracted wire. srf_power's burst takes 179.7 pJ (array 73.6, timing 56.5, sequencer 16.3, bias 14.2, body 10.4, wordlines 6.9, output latches 1.8) and the idle power is 67 nW. On the schematic column with its wire estimates it took 132.7 pJ, and the drawn column's array branch alone is 33.5 pJ heavier. doc/failures.md sets each branch against the plan's target. The schematic's 3.6 fF MIMs on the sense nodes are gone, because the drawn column's wire loads them as much, and the output strobe now waits eight slow inverters instead of four for the drawn latch nodes (doc/failures.md). The offset's mean of +6.3 mV comes from couplings of the drawn sense amplifier that differ between its two sides; a run without mismatch with every extracted capacitor removed gives -0.5 mV (doc/failures.md). bitline_match is held on the access deck's figure to 2.8 mV, 10 mV less the deck's largest step-control error, which the reference runs at reltol 1e-4 and chgtol 1e-16 measured on the schematic column of 52d22fe (`make reference CORNER=C`: 11.0, 9.9, 12.1, 9.6 and 11.2 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot). They were not repeated on the drawn column. vclamp held between self-refresh bursts comes back within 0.8 to 3.3 mV of its level at row 0 after the 8-cycle wait, but 7.7 to 18 mV after 3 cycles (`signoff sim signoff/hembi.toml vclamp_hold --corner C`, commit c281f3a), so bursts keep the 8-cycle wait. That bench loads the line with the schematic sense amplifier and has no row, so CI does not run it. Figures for the design review findings are in doc/design_review.rst. `make crossings` ran on 27015c4, the drawn column of 71d8ce1 (doc/crossings.md): every locked row and latch_decided are met at the three crossings (read access 3.20 to 5.85 ns, latch_decided 0.86 to 0.99), bitline_match (2.9 to 5.2 mV) and vclamp_disturbance miss as they do at the corners, and the stretch read_access_fast misses at ss, 0 C, 1.62 V with res and cap low (5.85 ns).
+The drawn column alone (signoff/hembi_column.toml, same run) reads in 2.18 to 4.17 ns from its wordline to its latch outputs, and its bitline, reference line and sense nodes carry 17.9, 18.2, 5.9 and 5.9 fF of extracted wire. srf_power's burst takes 179.7 pJ (array 73.6, timing 56.5, sequencer 16.3, bias 14.2, body 10.4, wordlines 6.9, output latches 1.8) and the idle power is 67 nW. On the schematic column with its wire estimates it took 132.7 pJ, and the drawn column's array branch alone is 33.5 pJ heavier. doc/failures.md sets each branch against the plan's target. The schematic's 3.6 fF MIMs on the sense nodes are gone, because the drawn column's wire loads them as much, and the output strobe now waits eight slow inverters instead of four for the drawn latch nodes (doc/failures.md). The offset's mean of +6.3 mV comes from couplings of the drawn sense amplifier that differ between its two sides; a run without mismatch with every extracted capacitor removed gives -0.5 mV (doc/failures.md). bitline_match is held on the access deck's figure to 2.8 mV, 10 mV less the deck's largest step-control error, which the reference runs at reltol 1e-4 and chgtol 1e-16 measured on the schematic column of 52d22fe (`make reference CORNER=C`: 11.0, 9.9, 12.1, 9.6 and 11.2 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot). On the drawn column (tree of 478dc4a) the same runs give 7.0, 6.0, 7.8, 6.0 and 7.0 mV, within 10 mV at every corner, with the deck 0.8 to 4.2 mV low; the bar stays at 2.8 mV (doc/failures.md). vclamp held between self-refresh bursts comes back within 0.8 to 3.3 mV of its level at row 0 after the 8-cycle wait, but 7.7 to 18 mV after 3 cycles (`signoff sim signoff/hembi.toml vclamp_hold --corner C`, commit c281f3a), so bursts keep the 8-cycle wait. That bench loads the line with the schematic sense amplifier and has no row, so CI does not run it. Figures for the design review findings are in doc/design_review.rst. `make crossings` ran on 27015c4, the drawn column of 71d8ce1 (doc/crossings.md): every locked row and latch_decided are met at the three crossings (read access 3.20 to 5.85 ns, latch_decided 0.86 to 0.99), bitline_match (2.9 to 5.2 mV) and vclamp_disturbance miss as they do at the corners, and the stretch read_access_fast misses at ss, 0 C, 1.62 V with res and cap low (5.85 ns).
 
-CI time: the clean-clone `.ci/run` of c398943 with shared/ beside it and an empty HOME, nothing else running, took 37.8 minutes of wall time and 184.7 CPU-minutes (GNU time) and ended SIGNOFF OPEN for hembi, with its planted fault caught, and SIGNOFF PASS for hembi_column, with the layout fault caught. By bench, summing each run's wall time from its folder: macro_patterns 95, access 36, offset 24, retention 19, macro_srf 18, srf_power 15 (it starts last and sets the end of the run), wake 11 and the column bench 1 minute. Against the run of 71d8ce1 (68.8 minutes and 377.1 CPU-minutes) the macro decks now solve with KLU and ngspice's heap takes transparent huge pages (doc/failures.md). That is still over the aim of 150 CPU-minutes, and ci_time in signoff/pending lists it. TWOCORE_PLACEHOLDER
+CI time: the clean-clone `.ci/run` of c398943 with shared/ beside it and an empty HOME, nothing else running, took 37.8 minutes of wall time and 184.7 CPU-minutes (GNU time) and ended SIGNOFF OPEN for hembi, with its planted fault caught, and SIGNOFF PASS for hembi_column, with the layout fault caught. By bench, summing each run's wall time from its folder: macro_patterns 95, access 36, offset 24, retention 19, macro_srf 18, srf_power 15 (it starts last and sets the end of the run), wake 11 and the column bench 1 minute. Against the run of 71d8ce1 (68.8 minutes and 377.1 CPU-minutes) the macro decks now solve with KLU and ngspice's heap takes transparent huge pages (doc/failures.md). That is still over the aim of 150 CPU-minutes, and ci_time in signoff/pending lists it. On two cores (a clean clone of 478dc4a, `taskset -c 0,1`, so signoff ran two simulations at a time) `.ci/run` took 88.2 minutes and 161.5 CPU-minutes, inside the 120-minute limit of a 2-core machine, with the same figures; from its second to about its 39th minute five `make reference` runs shared the machine's other cores and its cache.
 
 ## Column layout
 
@@ -88,7 +88,7 @@ Run the tests, the build and the whole sign-off, as CI does:
 make check
 ```
 
-Other targets: `make build` (the column's GDS, the sequencer's synthesised netlist at transistor level, its event-driven gate model for the macro decks, and the host programs), `make layout` (the GDS alone), `make layout-plot` (doc/column_layout.png), `make test`, `make bench BENCH=access CORNER=ss_cold` for one bench at one corner, `make reference CORNER=ss_cold`, which runs the access deck at one corner (tt unless given) and then the same run at reltol 1e-4 and chgtol 1e-16 (about 40 CPU-minutes) and prints both runs' read access, sense signal, line gap and latch_decided, and `make crossings`, which runs the access, refstart and offset benches once at the three crossings of crossings/hembi_crossings.toml and writes doc/crossings.md (not part of CI).
+Other targets: `make build` (the column's GDS, the sequencer's synthesised netlist at transistor level, its event-driven gate model for the macro decks, and the host programs), `make layout` (the GDS alone), `make layout-plot` (doc/column_layout.png), `make test`, `make bench BENCH=access CORNER=ss_cold` for one bench at one corner, `make reference CORNER=ss_cold`, which runs the access deck at one corner (tt unless given) and then the same run at reltol 1e-4 and chgtol 1e-16 (about 36 CPU-minutes on the drawn column) and prints both runs' read access, sense signal, line gap and latch_decided, and `make crossings`, which runs the access, refstart and offset benches once at the three crossings of crossings/hembi_crossings.toml and writes doc/crossings.md (not part of CI).
 
 ## Tools
 

@@ -70,6 +70,8 @@ So a load or charge change of a few femtofarads moves the gap by several millivo
 
 Every figure above was taken at ngspice's default chgtol, which later proved too loose for this deck (entry on latch decisions below). With the sense-node MIMs and chgtol 1e-15 the deck reads 4.9, 5.7, 7.7, 3.7 and 4.0 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim` on a scratch configuration with the MIMs). A copy of the tt run at reltol 1e-4 and chgtol 1e-16 gives 11.0 mV (`make reference` now makes that run), and the same for the circuit of 332517b gives 11.1 mV. The gap moves with the step control more than any other figure of the deck, and which node carries the error was not isolated. `make reference CORNER=C` at the other four corners gives 9.9, 12.1, 9.6 and 11.2 mV at ss_cold, ff_hot, sf_cold and fs_hot, so the deck reads the gap 4.2 to 7.2 mV low, and the lines are within 10 mV at ss_cold and sf_cold only. The same runs put read access, sense_signal and latch_decided within 1.1% of the deck's figures. The row holds the deck's figure to 2.8 mV (10 mV less the 7.2 mV error at fs_hot; it was 3.9 mV while only tt had been run), and bitline_match stays listed with 12.1 mV at ff_hot.
 
+On the drawn, extracted column the same reference runs were made on the tree of 478dc4a (`make reference CORNER=C` at the five corners, with KLU in both runs of each pair, five at a time beside a two-core CI run). The deck read 5.45, 4.93, 3.61, 4.37 and 6.15 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot, and the reference runs 7.01, 5.96, 7.81, 6.03 and 6.98 mV, so the lines are within 10 mV at every corner in the converged runs. The deck's error there is 0.8 to 4.2 mV (4.2 at ff_hot), smaller than the schematic column's. The row's bar was derived from the schematic column's 7.2 mV and is left at 2.8 mV, so bitline_match stays listed. The same runs put read access within 1.3%, sense_signal and latch_decided within 2.8% of the deck's figures.
+
 ## Refresh burst energy over the plan's budget
 
 srf_power gives 2.15 uW at tt (CI run of e55d4a7), and the burst alone takes 188.2 pJ of it, where the plan's budget came to 96 to 106 pJ. To see where the charge goes, a copy of the access deck with the macro's supply branches split as in srf_power integrates each supply over its 16-row burst (430 to 1250 ns, tt, `signoff sim signoff/hembi.toml access --corner tt` on the copy). It gives 40.1 pC for the timing block, 27.0 pC for the array, 9.2 pC for the body drivers, 4.3 pC for the bias, 3.3 pC for the wordlines and 0.6 pC for the output latches, 151.9 pJ in all (srf_power's window also holds the reference wake and the sequencer). A second copy with each group of the timing block's devices on its own 0 V source (the groups add up to the block's supply) splits the block's 40.1 pC into 23.6 pC for the line drivers, 7.4 pC for the gate stages in front of them, 5.3 pC for the delay chain, 2.6 pC for the tap inverters and 1.2 pC for the rest. The drivers' charge is nearly all column load (sen 4.6, sae 4.9, pre_n 2.9, blrst 2.7, wde 2.5, drst 1.9, bpulse 1.8, wlen 1.8 and dwl 0.6 pC), and current flowing through a driver's PMOS and NMOS at once comes to only 0.9 pC over the burst. Summing a PMOS's drain current (@m...[id]) overstates its supply charge, because ngspice reports the current as positive also when the columns push a line above VDD and the charge flows back to the supply (in a two-transistor scratch deck, not kept, a PMOS holding a node coupled to a square wave summed to 1.44 pC while its supply gave none). The plan counted eight column control lines of about 40 fF (17 pJ); sen and sae each switch about 150 fF, and the drivers together take 42 pJ a burst. The bias draws about 5.2 uA through the burst (5 uA planned).
@@ -238,5 +240,7 @@ Three cuts were then tried on the extracted decks, each measured against the sam
 Where the time points go was read from the same 0.85 us at tt: a write cycle takes about 240 accepted time points, nearly all in the 10 ns after each clock edge, where the clock buffers, the timing chain, the wordline and the lines switch. Steps there are 20 to 60 ps. The points were not matched one by one against the event-driven sequencer's 50 ps gate events, so how many of them the events force was not measured.
 
 The clean-clone CI run of c398943, with KLU in the macro decks and the heap in huge pages, took 37.8 minutes and 184.7 CPU-minutes (by bench: macro_patterns 95, access 36, offset 24, retention 19, macro_srf 18, srf_power 15 and wake 11 minutes), with every figure where the run of 71d8ce1 had it within the step control's spread (read access 5.955 against 5.93 ns at ss_cold, latch_decided 0.572 against 0.598 at fs_hot, srf_power 2.033 uW). What stays over the aim of 150 is loading the devices at the step control that the latch needs. Fewer time points need a looser control, which moves the figures as chgtol 3e-15 did, and fewer decks or corners would drop rows.
+
+On two cores, a clean clone of 478dc4a under `taskset -c 0,1` (signoff then ran two simulations at a time) took 88.2 minutes and 161.5 CPU-minutes with the same figures, inside the 120-minute limit of a 2-core machine. Five `make reference` runs shared the other cores for about 37 of its first 39 minutes. By bench: macro_patterns 75, access 25, macro_srf 17, offset 16, retention 13, srf_power 11 and wake 8 minutes, each run faster than beside seven others.
 
 ci_time stays in signoff/pending. The CPU-minutes of a run also depend on what runs beside it: the srf_power deck took about 43 minutes at tt beside five to seven other ngspice runs, and 21 minutes in CI, where it starts last and runs mostly alone.
