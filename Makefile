@@ -7,8 +7,8 @@ include mk/logic.mk
 
 PYTHON_EXE ?= python3
 
-# The simulators' heap in transparent huge pages, where the host gives them on request (madvise):
-# ngspice's device data for sixteen drawn columns outgrows the caches, and the first 0.85 us of
+# The simulators' heap in transparent huge pages, where the host gives them on request (madvise).
+# A macro deck's ngspice run holds about 2 GB, and with huge pages the first 0.85 us of
 # macro_patterns at tt took 93 to 96 instead of 107 to 113 CPU-seconds, four runs of each side by
 # side, on the same time points (doc/failures.md). A host without them ignores the setting.
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1

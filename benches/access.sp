@@ -20,8 +20,8 @@ hembi read access on the macro, logic inputs from sources
 * before sae, and a StrongARM could regenerate inside one step and settle the wrong way. 1e-15
 * keeps the quiet steps short. bypass skips the devices whose terminals did not move, which pays
 * for part of the extra time points.
-* klu: KLU factors the matrix of the sixteen drawn columns about six times faster than the
-* default solver, on the same time points (doc/failures.md).
+* klu: the KLU solver. On macro_patterns at tt it factored the matrix of the sixteen drawn
+* columns six times faster than the default solver, on nearly the same time points (doc/failures.md).
 .option chgtol=1e-15 bypass=1 klu
 
 * SUPPLIES

@@ -19,8 +19,8 @@ hembi self-refresh power, sequencer at transistor level
 .csparam tick3={tick3} tick4={tick4} tick5={tick5}
 * Gear integration. The trapezoidal rule rings by hundreds of microamperes in the sequencer's
 * supply branch in idle, which spoils the window edges of the energy sums.
-* klu: KLU factors the matrix of the sixteen drawn columns about six times faster than the
-* default solver, on the same time points (doc/failures.md).
+* klu: the KLU solver. On macro_patterns at tt it factored the matrix of the sixteen drawn
+* columns six times faster than the default solver, on nearly the same time points (doc/failures.md).
 .option method=gear klu
 
 * SUPPLIES

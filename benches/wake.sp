@@ -18,8 +18,8 @@ hembi wake-up, enable to the first correct read
 
 * STEP CONTROL
 * As in the access deck, so that no latch decision falls inside a single time step.
-* klu: KLU factors the matrix of the sixteen drawn columns about six times faster than the
-* default solver, on the same time points (doc/failures.md).
+* klu: the KLU solver. On macro_patterns at tt it factored the matrix of the sixteen drawn
+* columns six times faster than the default solver, on nearly the same time points (doc/failures.md).
 .option chgtol=1e-15 bypass=1 klu
 
 * SUPPLIES

@@ -24,7 +24,7 @@ Each column has a clamped-bitline current sense amplifier. A common-gate clamp o
 
 ## Results
 
-The sixteen columns are the drawn column's extracted netlist (Magic, capacitance only). The timing block, bias block, wordline drivers, output latches, input buffers and the sequencer are schematics with their wire estimates, which is why signoff's table says "on the schematic". The figures come from the clean-clone `.ci/run` of commit c398943 on an 8-core machine (signoff ran eight simulations at a time, and nothing else ran beside it), read from its run logs. The decks that read the latch run at chgtol 1e-15 with bypass, because at ngspice's default the latch regenerated inside one time step, and the macro decks solve with KLU, which halves their time on the same figures (doc/failures.md). The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
+The sixteen columns are the drawn column's extracted netlist (Magic, capacitance only). The timing block, bias block, wordline drivers, output latches, input buffers and the sequencer are schematics with their wire estimates, which is why signoff's table says "on the schematic". The figures come from the clean-clone `.ci/run` of commit c398943 on an 8-core machine (signoff ran eight simulations at a time, and nothing else ran beside it), read from its run logs. The decks that read the latch run at chgtol 1e-15 with bypass, because at ngspice's default the latch regenerated inside one time step, and the macro decks solve with KLU, which halves their time with the figures within the step control's spread (doc/failures.md). The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -235,7 +235,7 @@ Three cuts were then tried on the extracted decks, each measured against the sam
 
 - KLU in place of the default sparse solver, again. On the extracted decks it did not stall where it had on the schematic column: the access deck took 6.8 and 6.1 minutes at tt and fs_hot against 13.0 and 11.5 with the default solver, side by side, and read 4.059 against 4.051 ns and 5.352 against 5.299 ns. On the first 0.85 us of macro_patterns at tt it took 114 s of transient analysis against 221 s, on 1,931 and 1,942 accepted time points; the matrix factor fell from 76 to 12 s, and loading the devices (82 s, 72% of the run) is now what costs. The whole `signoff run signoff/hembi.toml -j 8` with KLU in every macro deck took 43.4 minutes and 209.6 CPU-minutes (GNU time) against 377.1 for the whole of the run of 71d8ce1, with every row where it was (worst read access 5.955 ns at ss_cold, sa_offset 8.81 mV, wake 575.4 ns, srf_power 2.033 uW, latch_decided 0.572 at fs_hot, patterns, retention and function_tt without an error). By bench: macro_patterns 104, access 41, offset 24, retention 23, macro_srf 20, srf_power 19 and wake 14 minutes. The macro decks keep KLU. The offset deck, one column with its bias and timing blocks, took no less time with it (24 against 23 minutes) and keeps the default solver.
 - chgtol 3e-15 in the access deck, with KLU, at the five corners. Each run took about 5.5 CPU-minutes, but the line gap moved from 5.45, 4.93, 3.61, 4.37 and 6.15 mV to 0.85, 2.06, 3.71, 11.04 and 5.66 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot, and latch_decided at fs_hot fell from 0.572 to 0.527, close to its 0.5. That is the step-control error that the bitline_match row allows for, grown, so the decks keep 1e-15.
-- The heap in transparent huge pages. Each ngspice run of a macro deck holds about 2 GB, and loading the devices, which reads their data each time point, takes most of its time; eight runs share 32 MB of cache. With GLIBC_TUNABLES=glibc.malloc.hugetlb=1 (the host gives huge pages on request) four runs of the first 0.85 us of macro_patterns at tt took 93.0 to 96.5 CPU-seconds against 107.4 to 113.3 for four without it, all eight side by side, on the same 1,931 time points. The Makefile exports it.
+- The heap in transparent huge pages. Each ngspice run of a macro deck holds about 2 GB, and loading the devices, which reads their data each time point, takes most of its time. Fewer address-translation misses over that heap would explain the gain, but this was not measured. With GLIBC_TUNABLES=glibc.malloc.hugetlb=1 (the host gives huge pages on request) four runs of the first 0.85 us of macro_patterns at tt took 93.0 to 96.5 CPU-seconds against 107.4 to 113.3 for four without it, all eight side by side, on the same 1,931 time points. The Makefile exports it.
 
 Where the time points go was read from the same 0.85 us at tt: a write cycle takes about 240 accepted time points, nearly all in the 10 ns after each clock edge, where the clock buffers, the timing chain, the wordline and the lines switch. Steps there are 20 to 60 ps. The points were not matched one by one against the event-driven sequencer's 50 ps gate events, so how many of them the events force was not measured.
 
