@@ -24,7 +24,7 @@ Each column has a clamped-bitline current sense amplifier. A common-gate clamp o
 
 ## Results
 
-The sixteen columns are the drawn column's extracted netlist (Magic, capacitance only). The timing block, bias block, wordline drivers, output latches, input buffers and the sequencer are schematics with their wire estimates, which is why signoff's table says "on the schematic". The figures come from the clean-clone `.ci/run` of commit c398943 on an 8-core machine (signoff ran eight simulations at a time, and nothing else ran beside it), read from its run logs. The decks that read the latch run at chgtol 1e-15 with bypass, because at ngspice's default the latch regenerated inside one time step, and the macro decks solve with KLU, which halves their time with the figures within the step control's spread (doc/failures.md). The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
+The sixteen columns are the drawn column's extracted netlist (Magic, capacitance only). The timing block, bias block, wordline drivers, output latches, input buffers and the sequencer are schematics with their wire estimates, which is why signoff's table says "on the schematic". The figures come from the clean-clone `.ci/run` of commit 80754bf on an 8-core machine (signoff ran eight simulations at a time, and nothing else ran beside it), read from its run logs; the runs of c398943 and 478dc4a gave the same figures. The decks that read the latch run at chgtol 1e-15 with bypass, because at ngspice's default the latch regenerated inside one time step, and the macro decks solve with KLU, which halves their time with the figures within the step control's spread (doc/failures.md). The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -54,7 +54,7 @@ The sixteen columns are the drawn column's extracted netlist (Magic, capacitance
 
 The drawn column alone (signoff/hembi_column.toml, same run) reads in 2.18 to 4.17 ns from its wordline to its latch outputs, and its bitline, reference line and sense nodes carry 17.9, 18.2, 5.9 and 5.9 fF of extracted wire. srf_power's burst takes 179.7 pJ (array 73.6, timing 56.5, sequencer 16.3, bias 14.2, body 10.4, wordlines 6.9, output latches 1.8) and the idle power is 67 nW. On the schematic column with its wire estimates it took 132.7 pJ, and the drawn column's array branch alone is 33.5 pJ heavier. doc/failures.md sets each branch against the plan's target. The schematic's 3.6 fF MIMs on the sense nodes are gone, because the drawn column's wire loads them as much, and the output strobe now waits eight slow inverters instead of four for the drawn latch nodes (doc/failures.md). The offset's mean of +6.3 mV comes from couplings of the drawn sense amplifier that differ between its two sides; a run without mismatch with every extracted capacitor removed gives -0.5 mV (doc/failures.md). bitline_match is held on the access deck's figure to 2.8 mV, 10 mV less the deck's largest step-control error, which the reference runs at reltol 1e-4 and chgtol 1e-16 measured on the schematic column of 52d22fe (`make reference CORNER=C`: 11.0, 9.9, 12.1, 9.6 and 11.2 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot). On the drawn column (tree of 478dc4a) the same runs give 7.0, 6.0, 7.8, 6.0 and 7.0 mV, within 10 mV at every corner, with the deck 0.8 to 4.2 mV low; the bar stays at 2.8 mV (doc/failures.md). vclamp held between self-refresh bursts comes back within 0.8 to 3.3 mV of its level at row 0 after the 8-cycle wait, but 7.7 to 18 mV after 3 cycles (`signoff sim signoff/hembi.toml vclamp_hold --corner C`, commit c281f3a), so bursts keep the 8-cycle wait. That bench loads the line with the schematic sense amplifier and has no row, so CI does not run it. Figures for the design review findings are in doc/design_review.rst. `make crossings` ran on 27015c4, the drawn column of 71d8ce1 (doc/crossings.md): every locked row and latch_decided are met at the three crossings (read access 3.20 to 5.85 ns, latch_decided 0.86 to 0.99), bitline_match (2.9 to 5.2 mV) and vclamp_disturbance miss as they do at the corners, and the stretch read_access_fast misses at ss, 0 C, 1.62 V with res and cap low (5.85 ns).
 
-CI time: the clean-clone `.ci/run` of c398943 with shared/ beside it and an empty HOME, nothing else running, took 37.8 minutes of wall time and 184.7 CPU-minutes (GNU time) and ended SIGNOFF OPEN for hembi, with its planted fault caught, and SIGNOFF PASS for hembi_column, with the layout fault caught. By bench, summing each run's wall time from its folder: macro_patterns 95, access 36, offset 24, retention 19, macro_srf 18, srf_power 15 (it starts last and sets the end of the run), wake 11 and the column bench 1 minute. Against the run of 71d8ce1 (68.8 minutes and 377.1 CPU-minutes) the macro decks now solve with KLU and ngspice's heap takes transparent huge pages (doc/failures.md). That is still over the aim of 150 CPU-minutes, and ci_time in signoff/pending lists it. On two cores (a clean clone of 478dc4a, `taskset -c 0,1`, so signoff ran two simulations at a time) `.ci/run` took 88.2 minutes and 161.5 CPU-minutes, inside the 120-minute limit of a 2-core machine, with the same figures; from its second to about its 39th minute five `make reference` runs shared the machine's other cores and its cache.
+CI time: the clean-clone `.ci/run` of 80754bf with shared/ beside it and an empty HOME, nothing else running on 8 cores, took 30.7 minutes of wall time and 171.0 CPU-minutes (GNU time) and ended SIGNOFF OPEN for hembi, with its planted fault caught, and SIGNOFF PASS for hembi_column, with the layout fault caught. By bench, summing each run's wall time from its folder: macro_patterns 73, access 29, offset 17, retention 16, macro_srf 14, srf_power 13 (it starts last and sets the end of the run), wake 10 and the column bench 1 minute. The same decks (c398943, which differs only in comments and docs) took 37.8 minutes and 184.7 CPU-minutes in an earlier clean-clone run on the same machine, with the same figures, so the CPU time of the same decks moved by about 8% between two runs; why was not measured. Against the run of 71d8ce1 (68.8 minutes and 377.1 CPU-minutes) the macro decks now solve with KLU and ngspice's heap takes transparent huge pages (doc/failures.md). That is still over the aim of 150 CPU-minutes, and ci_time in signoff/pending lists it. On two cores (a clean clone of 478dc4a, `taskset -c 0,1`, so signoff ran two simulations at a time) `.ci/run` took 88.2 minutes and 161.5 CPU-minutes, inside the 120-minute limit of a 2-core machine, with the same figures; from its second to about its 39th minute five `make reference` runs shared the machine's other cores and its cache.
 
 ## Column layout
 

@@ -243,4 +243,6 @@ The clean-clone CI run of c398943, with KLU in the macro decks and the heap in h
 
 On two cores, a clean clone of 478dc4a under `taskset -c 0,1` (signoff then ran two simulations at a time) took 88.2 minutes and 161.5 CPU-minutes with the same figures, inside the 120-minute limit of a 2-core machine. Five `make reference` runs shared the other cores for about 37 of its first 39 minutes. By bench: macro_patterns 75, access 25, macro_srf 17, offset 16, retention 13, srf_power 11 and wake 8 minutes, each run faster than beside seven others.
 
+The clean-clone CI run of 80754bf, the same decks with two comments mended, took 30.7 minutes and 171.0 CPU-minutes, with the same figures (by bench: macro_patterns 73, access 29, offset 17, retention 16, macro_srf 14, srf_power 13 and wake 10 minutes). Nothing else of ours ran beside either run, so the same decks' CPU time moved by about 8% between two runs on this machine; why was not measured.
+
 ci_time stays in signoff/pending. The CPU-minutes of a run also depend on what runs beside it: the srf_power deck took about 43 minutes at tt beside five to seven other ngspice runs, and 21 minutes in CI, where it starts last and runs mostly alone.
