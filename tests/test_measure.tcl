@@ -169,6 +169,26 @@ proc wordlines_deck {cycles glitches {options {}}} {
     return $lines
 }
 
+# The line switch control (link) and the settling timer (timer), each a list of {time level}
+# steps from 0 V, with ref_en's rise after the sleep at 1 us and the run ending at 3 us.
+# Options: drop (link or timer left out of the deck) and on (t_on, in seconds).
+proc reconnect_deck {link timer {options {}}} {
+    set drop ""
+    set on 1e-6
+    foreach {key value} $options {
+        switch $key {
+            drop {set drop $value}
+            on {set on $value}
+        }
+    }
+    set lines {}
+    if {$drop ne "link"} {lappend lines [pwl_steps link 0 $link]}
+    if {$drop ne "timer"} {lappend lines [pwl_steps timer 0 $timer]}
+    lappend lines ".control" "tran 10p 3u 0 1n" "let vh = 0.9" "let empty_v = 0.18" "let t_on = $on" \
+        {set linknode = "link"} {set timernode = "timer"} ".endc"
+    return $lines
+}
+
 # CASES
 set cases {}
 proc case {name file deck expected} {

@@ -109,3 +109,40 @@ case wordlines_missing_wordline wordlines.ctl [wordlines_deck 4 {{2 9 0.13}} {dr
 case wordlines_run_too_short wordlines.ctl [wordlines_deck 4 {{2 9 0.13}} {stop 180e-9}] {
     {wl_unselected_v absent}
 }
+
+# LINE SWITCH AFTER A SLEEP
+# ref_en rises at 1 us. Steps are {time level} of link and of the timer.
+case reconnect_once reconnect.ctl [reconnect_deck {{1.1437e-6 1.8}} {{1.05e-6 1.8}}] {
+    {reconnect_ns 143.7 0.1} {link_closings 1 0} {timer_emptied 0 0}
+}
+# Closed and opened twice, the timer emptied twice; the figure is the last closing.
+case reconnect_after_retries reconnect.ctl [reconnect_deck \
+        {{1.1e-6 1.8} {1.101e-6 0} {1.2e-6 1.8} {1.2005e-6 0} {1.31e-6 1.8}} \
+        {{1.05e-6 0.9} {1.1e-6 0} {1.15e-6 0.9} {1.2e-6 0} {1.25e-6 1.8}}] {
+    {reconnect_ns 310 0.1} {link_closings 3 0} {timer_emptied 2 0}
+}
+# A timer that loops and a switch that never reaches vh.
+case reconnect_never reconnect.ctl [reconnect_deck {{1.1e-6 0.6} {1.101e-6 0}} \
+        {{1.05e-6 0.9} {1.1e-6 0} {1.15e-6 0.9} {1.2e-6 0} {1.25e-6 0.9} {1.3e-6 0}}] {
+    {reconnect_ns absent} {link_closings 0 0} {timer_emptied 3 0}
+}
+case reconnect_open_at_end reconnect.ctl [reconnect_deck {{1.2e-6 1.8} {2.5e-6 0}} {{1.1e-6 1.8}}] {
+    {reconnect_ns absent} {link_closings 1 0}
+}
+# Edges before ref_en's rise do not count.
+case reconnect_edges_before reconnect.ctl [reconnect_deck {{0.3e-6 1.8} {0.9e-6 0} {1.2e-6 1.8}} \
+        {{0.2e-6 1.8} {0.95e-6 0} {1.1e-6 1.8}}] {
+    {reconnect_ns 200 0.1} {link_closings 1 0} {timer_emptied 0 0}
+}
+case reconnect_closed_at_rise reconnect.ctl [reconnect_deck {{0.5e-6 1.8}} {{0.2e-6 1.8}}] {
+    {reconnect_ns absent} {link_closings absent} {timer_emptied absent}
+}
+case reconnect_missing_link reconnect.ctl [reconnect_deck {{1.2e-6 1.8}} {{1.1e-6 1.8}} {drop link}] {
+    {reconnect_ns absent} {link_closings absent} {timer_emptied absent}
+}
+case reconnect_missing_timer reconnect.ctl [reconnect_deck {{1.2e-6 1.8}} {{1.1e-6 1.8}} {drop timer}] {
+    {reconnect_ns absent} {link_closings absent} {timer_emptied absent}
+}
+case reconnect_no_rise reconnect.ctl [reconnect_deck {{1.2e-6 1.8}} {{1.1e-6 1.8}} {on -1}] {
+    {reconnect_ns absent} {link_closings absent}
+}
