@@ -22,6 +22,8 @@ Each column has a clamped-bitline current sense amplifier. A common-gate clamp o
  +---------------------------------------------------+  +-------------+
 ```
 
+en must stay low until the supplies have settled. Its rising edge resets the sequencer and starts the reference, and with en tied to the supply the reference can stay at zero current. The host must run clk at 20 MHz with a 50% duty cycle from its first rising edge after clk_req rises, and a later start adds to the wake time.
+
 ## Results
 
 The sixteen columns are the drawn column's extracted netlist (Magic, capacitance only). The timing block, bias block, wordline drivers, output latches, input buffers and the sequencer are schematics with their wire estimates, which is why signoff's table says "on the schematic". The figures come from the clean-clone `.ci/run` of commit 80754bf on an 8-core machine (signoff ran eight simulations at a time, and nothing else ran beside it), read from its run logs; the runs of c398943 and 478dc4a gave the same figures. The decks that read the latch run at chgtol 1e-15 with bypass, because at ngspice's default the latch regenerated inside one time step, and the macro decks solve with KLU, which halves their time with the figures within the step control's spread (doc/failures.md). The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
