@@ -18,6 +18,13 @@ xrefbuf ref_src vss vss vdd vdd ref_en sky130_fd_sc_hd__buf_2
 
 xbias ref_en en vclamp vdd vss hembi_bias
 
+* STEP CONTROL
+* The start-up detector's node moves within a nanosecond as the switch closes, which a 20 ns step
+* never sees. The edges of this pulse train, on a node of its own, put a time point every 0.05 ns
+* from 5 ns before the second ref_en for 1 us, and the gap keeps its 20 ns step.
+vstep step 0 pulse(0 1 {rise2-5n} 0.05n 0.05n 0.05n 0.2n 5000)
+rstep step 0 1meg
+
 * IDLE COLUMNS
 * Between accesses the sense nodes are precharged, the bitlines reset and sen and sae low, so
 * every clamp's drain and source float behind their switches as they do in self-refresh.
