@@ -466,3 +466,22 @@ during the reset, which is the latch's hold state, strobe_reset_gap_ns 0.83 to 1
 restore (a stored one at 0.78 V at ss_cold and 1.25 V at ff_hot 1.98 V after writes and restores,
 writes followed by reads correct), the held vclamp's 8-cycle wait, and the sequencer's mode test
 (44 bursts, no error), with the decoded row_sel's glitches masked by wlen, which rises only at tap4.
+
+Finding after the held line landed
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - After a sleep, link's edge lifted det through the long pull-up's gate and reopened the
+       line switch, so vclamp floated.
+     - High
+     - A minimum switch on link, the long gate tied low.
+     - reconnect_time and reconnect_closings at every corner.

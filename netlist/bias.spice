@@ -31,8 +31,8 @@ xoffc vrep sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 * det is pulled up only while the line switch is open, so a multiplier that stalls at a low
 * current before the line is connected is kicked again, and no current flows once it is.
 * link switches the pull-up through a minimum device at its top, and the long device's gate is
-* tied low. On the long gate, link's rising edge would lift det by about 1 V through its channel,
-* empty the timer and open the switch again.
+* tied low. On the long gate, link's rising edge would lift det to about 1.5 V through its
+* channel, empty the timer and open the switch again.
 xsupsw supmid link vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsup det vss supmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the kick ends near vrep 0.7 V
 xsdet det vrep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -26,37 +26,39 @@ en must stay low until the supplies have settled. Its rising edge resets the seq
 
 ## Results
 
-The sixteen columns are the drawn column's extracted netlist (Magic, capacitance only). The timing block, bias block, wordline drivers, output latches, input buffers and the sequencer are schematics with their wire estimates, which is why signoff's table says "on the schematic". The figures come from the clean-clone `.ci/run` of commit 80754bf on an 8-core machine (signoff ran eight simulations at a time, and nothing else ran beside it), read from its run logs; the runs of c398943 and 478dc4a gave the same figures. The decks that read the latch run at chgtol 1e-15 with bypass, because at ngspice's default the latch regenerated inside one time step, and the macro decks solve with KLU, which halves their time with the figures within the step control's spread (doc/failures.md). The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
+The sixteen columns are the drawn column's extracted netlist (Magic, capacitance only). The timing block, bias block, wordline drivers, output latches, input buffers and the sequencer are schematics with their wire estimates, which is why signoff's table says "on the schematic". The figures come from the clean-clone `.ci/run` of commit 9c0ebca on an 8-core machine (signoff ran eight simulations at a time, and nothing else of ours ran beside it), read from its run logs. The decks that read the latch run at chgtol 1e-15 with bypass, because at ngspice's default the latch regenerated inside one time step, and the macro decks solve with KLU, which halves their time with the figures within the step control's spread (doc/failures.md). The wake figure is the clock edge at which the host takes the first correct word, so it moves in steps of one 50 ns cycle.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | State |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| column_read_access (drawn column alone): wordline to latch outputs (ns) | 10 | 2.73 | 4.17 | 2.18 | 3.72 | 3.80 | met |
+| column_read_access (drawn column alone): wordline to latch outputs (ns) | 10 | 2.73 | 4.20 | 2.18 | 3.70 | 3.82 | met |
 | function_tt: macro with sequencer through a self-refresh period, word errors | 0 | 0 | | | | | met |
 | patterns: checkerboard and inverse, word errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| read_access: wordline to valid data (ns) | 10 | 4.05 | 5.96 | 3.19 | 5.39 | 5.34 | met |
+| read_access: wordline to valid data (ns) | 10 | 4.05 | 5.93 | 3.19 | 5.41 | 5.28 | met |
 | read_access_fast: stretch, at tt (ns) | 5 | 4.05 | | | | | met |
-| body_bias: body peak over a 16-row burst and four reads (V) | 0.4 | 0.265 | 0.257 | 0.273 | 0.242 | 0.232 | met |
+| body_bias: body peak over a 16-row burst and four reads (V) | 0.4 | 0.265 | 0.256 | 0.274 | 0.239 | 0.234 | met |
 | body_junction: junction current, share of the tail current (%) | 1 | 1e-6 | 2e-7 | 5e-5 | 2e-7 | 4e-5 | met |
-| sa_offset: sigma at the storage node, 30 samples (mV) | 10 | 8.82 | | | | | met (mean +6.3 mV) |
+| sa_offset: sigma at the storage node, 30 samples (mV) | 10 | 9.22 | | | | | met (mean +8.3 mV) |
 | retention: 100 us hold at ff_hot, 1.62 V and 1.98 V, word errors | 0 | | | 0 and 0 | | | met |
-| wake: enable to first correct read (ns) | 1000 | 575.4 | 575.4 | 575.4 | 575.4 | 575.4 | met |
-| reference_startup: enable to 90% of the reference current (ns) | 1000 | 11.4 | 17.5 | 8.7 | 16.5 | 15.5 | met |
+| wake: enable to first correct read (ns) | 1000 | 575.4 | 575.4 | 575.3 | 575.4 | 575.4 | met |
+| reference_startup: enable to 90% of the reference current (ns) | 1000 | 14.0 | 22.0 | 10.3 | 20.0 | 19.7 | met |
 | reference_current (project row): after start-up (uA) | 1 to 4 | 2.00 | 1.75 | 2.43 | 1.78 | 2.22 | met |
-| sense_signal (project row): sense-node difference before sae, smaller side (mV) | at least 100 | 174 | 233 | 142 | 164 | 224 | met |
-| latch_restore (project row): winning latch output at the strobe, over VDD | at least 0.9 | 0.998 | 0.990 | 0.999 | 0.999 | 0.981 | met |
-| latch_decided (project row): q minus qb at the strobe, right sign, over VDD | at least 0.5 | 0.983 | 0.792 | 0.992 | 0.995 | 0.572 | met |
-| latch_reset_order (project row): sae's fall after the strobe's (ns) | at least 0 | 0.89 | 1.34 | 0.69 | 1.26 | 1.21 | met |
-| unselected_wordline (project row): macro_patterns (V) | 0.2 | 0.020 | 0.016 | 0.022 | 0.014 | 0.022 | met |
-| unselected_wordline_read (project row): access bench (V) | 0.2 | 0.019 | 0.015 | 0.022 | 0.014 | 0.020 | met |
+| sense_signal (project row): sense-node difference before sae, smaller side (mV) | at least 100 | 174 | 233 | 141 | 164 | 221 | met |
+| latch_restore (project row): winning latch output at the strobe, over VDD | at least 0.9 | 0.998 | 0.991 | 0.999 | 0.999 | 0.984 | met |
+| latch_decided (project row): q minus qb at the strobe, right sign, over VDD | at least 0.5 | 0.981 | 0.803 | 0.992 | 0.994 | 0.590 | met |
+| latch_reset_order (project row): sae's fall after the strobe's (ns) | at least 0 | 0.89 | 1.35 | 0.69 | 1.26 | 1.21 | met |
+| unselected_wordline (project row): macro_patterns (V) | 0.2 | 0.019 | 0.016 | 0.022 | 0.014 | 0.020 | met |
+| unselected_wordline_read (project row): access bench (V) | 0.2 | 0.019 | 0.016 | 0.022 | 0.013 | 0.020 | met |
+| reconnect_time (project row): ref_en after a sleep to the line switch closing (ns) | 550 | 143.8 | 213.0 | 115.8 | 193.8 | 167.7 | met |
+| reconnect_closings (project row): line switch closings after that ref_en | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | srf_burst_rows (project row): rows refreshed in the srf_power window | 16 | 16 | | | | | met |
-| bitline_match (project row): line gap where the wordline starts (mV) | 10 (2.8 on the deck's figure) | 5.5 | 4.9 | 3.6 | 4.4 | 6.1 | missed, listed |
-| vclamp_disturbance (project row): peak to peak over a burst and four reads (mV) | 10 | 285 | 238 | 321 | 230 | 284 | missed, listed |
+| bitline_match (project row): line gap where the wordline starts (mV) | 10 (2.8 on the deck's figure) | 5.4 | 3.0 | 3.5 | 3.0 | 3.1 | missed, listed |
+| vclamp_disturbance (project row): peak to peak over a burst and four reads (mV) | 10 | 285 | 237 | 322 | 230 | 284 | missed, listed |
 | srf_power: self-refresh average power (uW) | 1.2 | 2.03 | | | | | missed, listed with three attempts |
 | model_agreement, logic_bench, logic_reset, flow_violations, slack_slow, slack_fast | | | | | | | not built, listed in signoff/pending |
 
-The drawn column alone (signoff/hembi_column.toml, same run) reads in 2.18 to 4.17 ns from its wordline to its latch outputs, and its bitline, reference line and sense nodes carry 17.9, 18.2, 5.9 and 5.9 fF of extracted wire. srf_power's burst takes 179.7 pJ (array 73.6, timing 56.5, sequencer 16.3, bias 14.2, body 10.4, wordlines 6.9, output latches 1.8) and the idle power is 67 nW. On the schematic column with its wire estimates it took 132.7 pJ, and the drawn column's array branch alone is 33.5 pJ heavier. doc/failures.md sets each branch against the plan's target. The schematic's 3.6 fF MIMs on the sense nodes are gone, because the drawn column's wire loads them as much, and the output strobe now waits eight slow inverters instead of four for the drawn latch nodes (doc/failures.md). The offset's mean of +6.3 mV comes from couplings of the drawn sense amplifier that differ between its two sides; a run without mismatch with every extracted capacitor removed gives -0.5 mV (doc/failures.md). bitline_match is held on the access deck's figure to 2.8 mV, 10 mV less the deck's largest step-control error, which the reference runs at reltol 1e-4 and chgtol 1e-16 measured on the schematic column of 52d22fe (`make reference CORNER=C`: 11.0, 9.9, 12.1, 9.6 and 11.2 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot). On the drawn column (tree of 478dc4a) the same runs give 7.0, 6.0, 7.8, 6.0 and 7.0 mV, within 10 mV at every corner, with the deck 0.8 to 4.2 mV low; the bar stays at 2.8 mV (doc/failures.md). vclamp held between self-refresh bursts comes back within 0.8 to 3.3 mV of its level at row 0 after the 8-cycle wait, but 7.7 to 18 mV after 3 cycles (`signoff sim signoff/hembi.toml vclamp_hold --corner C`, commit c281f3a), so bursts keep the 8-cycle wait. That bench loads the line with the schematic sense amplifier and has no row, so CI does not run it. Figures for the design review findings are in doc/design_review.rst. `make crossings` ran on 27015c4, the drawn column of 71d8ce1 (doc/crossings.md): every locked row and latch_decided are met at the three crossings (read access 3.20 to 5.85 ns, latch_decided 0.86 to 0.99), bitline_match (2.9 to 5.2 mV) and vclamp_disturbance miss as they do at the corners, and the stretch read_access_fast misses at ss, 0 C, 1.62 V with res and cap low (5.85 ns).
+The drawn column alone (signoff/hembi_column.toml, same run) reads in 2.18 to 4.20 ns from its wordline to its latch outputs, and its bitline, reference line and sense nodes carry 17.9, 18.2, 5.9 and 5.9 fF of extracted wire. srf_power's burst takes 179.3 pJ (array 73.5, timing 56.5, sequencer 16.4, bias 13.8, body 10.4, wordlines 6.9, output latches 1.8) and the idle power is 70 nW. On the schematic column with its wire estimates it took 132.7 pJ, and the drawn column's array branch alone is 33.5 pJ heavier. doc/failures.md sets each branch against the plan's target. The schematic's 3.6 fF MIMs on the sense nodes are gone, because the drawn column's wire loads them as much, and the output strobe now waits eight slow inverters instead of four for the drawn latch nodes (doc/failures.md). The offset's mean of +8.3 mV comes from couplings of the drawn sense amplifier that differ between its two sides. A run without mismatch gives +7.0 mV at tt, and one with every extracted capacitor removed -0.5 mV (doc/failures.md). bitline_match is held on the access deck's figure to 2.8 mV, 10 mV less the deck's largest step-control error, which the reference runs at reltol 1e-4 and chgtol 1e-16 measured on the schematic column of 52d22fe (`make reference CORNER=C`: 11.0, 9.9, 12.1, 9.6 and 11.2 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot). On the drawn column (tree of 478dc4a) the same runs give 7.0, 6.0, 7.8, 6.0 and 7.0 mV, within 10 mV at every corner, with the deck 0.8 to 4.2 mV low; the bar stays at 2.8 mV (doc/failures.md). After a sleep the line switch closes once, 116 to 213 ns after ref_en (the reconnect rows, with the line loaded by the 276 fF that sixteen idle drawn columns present). vclamp held between self-refresh bursts then comes back within 0.6 to 4.8 mV of its level at row 0 after the 8-cycle wait, but 7.7 to 12.5 mV after 3 cycles (`signoff sim signoff/hembi.toml vclamp_hold --corner C`, commit 9c0ebca), so bursts keep the 8-cycle wait. That bench loads the line with the schematic sense amplifier and has no row, so CI does not run it. Figures for the design review findings are in doc/design_review.rst. `make crossings` ran on 27015c4, the drawn column of 71d8ce1 (doc/crossings.md): every locked row and latch_decided are met at the three crossings (read access 3.20 to 5.85 ns, latch_decided 0.86 to 0.99), bitline_match (2.9 to 5.2 mV) and vclamp_disturbance miss as they do at the corners, and the stretch read_access_fast misses at ss, 0 C, 1.62 V with res and cap low (5.85 ns).
 
-CI time: the clean-clone `.ci/run` of 80754bf with shared/ beside it and an empty HOME, nothing else running on 8 cores, took 30.7 minutes of wall time and 171.0 CPU-minutes (GNU time) and ended SIGNOFF OPEN for hembi, with its planted fault caught, and SIGNOFF PASS for hembi_column, with the layout fault caught. By bench, summing each run's wall time from its folder: macro_patterns 73, access 29, offset 17, retention 16, macro_srf 14, srf_power 13 (it starts last and sets the end of the run), wake 10 and the column bench 1 minute. The same decks (c398943, which differs only in comments and docs) took 37.8 minutes and 184.7 CPU-minutes in an earlier clean-clone run on the same machine, with the same figures, so the CPU time of the same decks moved by about 8% between two runs; why was not measured. Against the run of 71d8ce1 (68.8 minutes and 377.1 CPU-minutes) the macro decks now solve with KLU and ngspice's heap takes transparent huge pages (doc/failures.md). That is still over the aim of 150 CPU-minutes, and ci_time in signoff/pending lists it. On two cores (a clean clone of 478dc4a, `taskset -c 0,1`, so signoff ran two simulations at a time) `.ci/run` took 88.2 minutes and 161.5 CPU-minutes, inside the 120-minute limit of a 2-core machine, with the same figures; from its second to about its 39th minute five `make reference` runs shared the machine's other cores and its cache.
+CI time: the clean-clone `.ci/run` of 9c0ebca with shared/ beside it, an empty HOME and CI=true, nothing else of ours running on 8 cores, took 44.6 minutes of wall time and 256.8 CPU-minutes (GNU time) and ended SIGNOFF OPEN for hembi, with its planted fault caught, and SIGNOFF PASS for hembi_column, with the layout fault caught. By bench, summing each run's wall time from its folder: macro_patterns 114, access 44, offset 30, macro_srf 22, retention 21, srf_power 17 (it starts last and sets the end of the run), wake 13, reconnect 2 and the column bench 1 minute. The clean-clone run of 80754bf took 30.7 minutes and 171.0 CPU-minutes in an earlier session, also on 8 cores, and its access runs 29 minutes against 44 here. The bias change does not account for that: after the run, the access deck at tt took 9.2 minutes for 64db68a and 9.0 for 9c0ebca side by side on this machine, with the same figures. Against the run of 71d8ce1 (68.8 minutes and 377.1 CPU-minutes) the macro decks solve with KLU and ngspice's heap takes transparent huge pages. That is over the aim of 150 CPU-minutes, and ci_time in signoff/pending lists it. On two cores (a clean clone of 478dc4a, `taskset -c 0,1`, so signoff ran two simulations at a time) `.ci/run` took 88.2 minutes and 161.5 CPU-minutes, inside the 120-minute limit of a 2-core machine, with the same figures; from its second to about its 39th minute five `make reference` runs shared the machine's other cores and its cache. At the speed of the run of 9c0ebca the same sum on two cores would come to about 130 minutes, and no two-core run of it was made.
 
 ## Column layout
 

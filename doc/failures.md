@@ -35,19 +35,29 @@ A fourth attempt, a first cut of that line, was then tried in a scratch copy of 
 
 So a held, decoupled line does bring each access's kick under 10 mV at tt, and what is missing is a charger that stops at the line's final level within a few millivolts at every corner. The wake time, the reference start-up, the self-refresh energy and the held line's drift over a 91.6 us period were not run with it.
 
-The bias block now holds the line between self-refresh bursts. A switch (PMOS W 2 / L 0.15 beside an NMOS W 0.42 / L 1) between the replica node and vclamp opens when ref_en falls, the block sleeps only after it has opened, and the replica node is emptied so that the start-up detector kicks the multiplier at the next ref_en. A held line is connected again only after a ramp charged from a mirror of the multiplier has run (137 to 187 ns), since a replica still settling from below pulled the line down by 180 mV at ss_cold when it was connected after 40 ns. The first ref_en after en connects the empty line at once, as a cold start. en low empties the line. The vclamp_hold bench loads the line with the 16 columns' sense amplifiers (hembi_sa, sen and sae low) and its 50 fF wire estimate. `signoff sim signoff/hembi.toml vclamp_hold --corner C` on commit c281f3a gives, with ref_en off for 91.6 us and the settled level taken at the end of the second on-span:
+The bias block now holds the line between self-refresh bursts. A switch (PMOS W 2 / L 0.15 beside an NMOS W 0.42 / L 1) between the replica node and vclamp opens when ref_en falls, the block sleeps only after it has opened, and the replica node is emptied so that the start-up detector kicks the multiplier at the next ref_en. A held line is connected again only after a ramp charged from a mirror of the multiplier has run (116 to 213 ns at the five corners in the reconnect bench), since a replica still settling from below pulled the line down by 180 mV at ss_cold when it was connected after 40 ns. The first ref_en after en connects the empty line at once, as a cold start. en low empties the line. The vclamp_hold bench loads the line with the 16 columns' sense amplifiers (hembi_sa, sen and sae low) and its 50 fF wire estimate, and puts a time point every 0.05 ns over the first microsecond after the second ref_en. `signoff sim signoff/hembi.toml vclamp_hold --corner C` on commit 9c0ebca gives, with ref_en off for 91.6 us and the settled level taken at the end of the second on-span:
 
-| Corner | Droop over the gap (mV) | Error at row 0 after 3 cycles (mV) | Error after 8 cycles (mV) |
-| --- | --- | --- | --- |
-| tt | 8.8 | 8.8 | 2.4 |
-| ss_cold | 7.3 | 7.7 | 3.0 |
-| ff_hot | 27.0 | 18.0 | 0.8 |
-| sf_cold | 10.3 | 10.3 | 3.3 |
-| fs_hot | 12.3 | 12.4 | 2.5 |
+| Corner | Droop over the gap (mV) | Switch closed after (ns) | Error at row 0 after 3 cycles (mV) | Error after 8 cycles (mV) |
+| --- | --- | --- | --- | --- |
+| tt | 8.8 | 143.8 | 8.0 | 1.8 |
+| ss_cold | 7.4 | 212.8 | 7.7 | 4.8 |
+| ff_hot | 27.2 | 115.8 | 12.0 | 0.6 |
+| sf_cold | 10.3 | 195.1 | 10.3 | 4.3 |
+| fs_hot | 12.3 | 167.7 | 12.5 | 1.9 |
 
 The droop comes from the clamps, not from the switch. Between accesses each clamp's drain and source float behind their sen switches, the isolation switch's leakage pulls the source down, and the line follows through the clamp's gate-to-channel capacitance, which is most of the line's capacitance. A hand copy of the bench at ff_hot with every clamp's drain and source held through 1 kohm (an earlier form of the block and of the sense amplifier) drooped by 3.3 mV, and the switch and the discharge stack leaked 1.3 pA and 0.8 pA. A burst therefore keeps its 8-cycle wait (the sequencer's SRF_WAIT stays 8), and the bench has no row, so signoff does not run it in CI. A line held within 5 mV needs the clamp sources held between accesses, or a line capacitance several times the clamps' gates. The held line also slows a cold start: in the clean-clone CI run of 332517b refstart gives vclamp within 5 mV 296 to 521 ns after ref_en over the five corners (77 to 277 ns before), and the wake row still reads its first word at 575.5 to 575.6 ns.
 
 With a common-gate clamp whose source moves by about half a volt each access, the line can be held only by its impedance or by capacitance of that size, and the present bias can do neither within the wake time and the self-refresh budget. vclamp_disturbance stays listed with 213 to 287 mV.
+
+## Line switch reopened after a sleep
+
+The reconnect bench (bias block with en high, a first ref_en that sets primed, ref_en low for 1 us and high again, 0.05 ns maximum step, the line loaded by 276 fF) found the line switch never closed for good after the second ref_en on commit d15dca7. In 1.6 us the switch closed 0, 15, 0, 25 and 0 times at tt, ss_cold, ff_hot, sf_cold and fs_hot, the timer was emptied 18, 17, 17, 3 and 16 times, and the block drew 7.8, 5.8, 14.9, 6.4 and 7.9 uA over the last 500 ns, against about 5 uA with the line connected. vclamp floated on its own capacitance through every burst and after every self-refresh exit. vclamp_hold at its 20 ns maximum step had closed the switch after 137 to 187 ns (commit c281f3a), because that step never sees det's edge. macro_srf (25 ns) and srf_power (5 ns) take the same path at coarse steps and were not run again on the old block, and the benches that start from en meet only the first ref_en, which connects the line without the timer.
+
+- Cause: the start-up pull-up on det was one PMOS (W 0.42, L 16) with link on its gate. As link rose, the long channel's charge went into det, which has only a few femtofarads of its own, and lifted it to 1.45 V at tt for under a nanosecond, before link itself had passed half the supply. det turned on xtimen and emptied the timer, ready and link fell, and the timer started again, a loop of about 90 ns at tt. Each turn also kicked the multiplier, so vrep moved by 102 to 151 mV peak to peak at tt, ff_hot and fs_hot, and at the first wake after en the same edge drove det to 2.66, 2.79 and 2.40 V, above the supply.
+- Fix: link switches the pull-up through a minimum PMOS at the supply, and the long PMOS beside det has its gate tied to vss. The DC current is the same.
+- The same bench on commit 9c0ebca: one closing at every corner, after 143.8, 213.0, 115.8, 193.8 and 167.7 ns, against the 550 ns before the sequencer's row 0. The timer is still emptied once or twice while the multiplier rings after its kick. Over 32 crossings (ss, ff, sf and fs, 1.62 and 1.98 V, 0 and 70 C, passives low and high, a scratch configuration) the switch closed once in every run, after 102 to 214 ns, det stayed within 2 mV of the supply and vclamp 550 ns after ref_en was within 2.1 mV of its level at the end of the run. A hand run of the whole macro at tt (sixteen extracted columns, idle, ref_en through the macro's buffer, 0.1 ns maximum step) closed the switch once, after 144.5 ns, with vclamp within 1.2 mV of its level 550 ns after ref_en.
+- In the clean-clone CI run of 9c0ebca refstart reaches 90% of the reference current in 10.3 to 22.0 ns over the five corners, against 8.7 to 17.5 ns before, because link's edge no longer adds to the kick at a cold start. srf_power at tt is 2.031 uW (burst 179.3 pJ, bias 13.8 pJ), against 2.033 uW before, and every other row keeps its state, with read access moved by at most 0.06 ns and latch_decided by at most 0.02. bitline_match moved from 4.9, 4.4 and 6.1 mV to 3.0, 3.0 and 3.1 mV at ss_cold, sf_cold and fs_hot and stays listed.
+- sa_offset's 30 samples give a sigma of 9.22 mV and a mean of +8.3 mV, against 8.82 mV and +6.3 mV before. A run without mismatch gives +7.03 mV with either form of the bias block (hand copies of one sample's folder at tt, mismatch off), so the samples moved, not the circuit's systematic offset. The block's new device changes the order of the seeded mismatch draws, which would move every sample, but no run separated that.
 
 ## Reference wordline ahead of the row
 
@@ -244,5 +254,7 @@ The clean-clone CI run of c398943, with KLU in the macro decks and the heap in h
 On two cores, a clean clone of 478dc4a under `taskset -c 0,1` (signoff then ran two simulations at a time) took 88.2 minutes and 161.5 CPU-minutes with the same figures, inside the 120-minute limit of a 2-core machine. Five `make reference` runs shared the other cores for about 37 of its first 39 minutes. By bench: macro_patterns 75, access 25, macro_srf 17, offset 16, retention 13, srf_power 11 and wake 8 minutes, each run faster than beside seven others.
 
 The clean-clone CI run of 80754bf, the same decks with two comments mended, took 30.7 minutes and 171.0 CPU-minutes, with the same figures (by bench: macro_patterns 73, access 29, offset 17, retention 16, macro_srf 14, srf_power 13 and wake 10 minutes). Nothing else of ours ran beside either run, so the same decks' CPU time moved by about 8% between two runs on this machine; why was not measured.
+
+The clean-clone CI run of 9c0ebca, with the bias block's new start-up pull-up and the reconnect bench, took 44.6 minutes and 256.8 CPU-minutes (by bench: macro_patterns 114, access 44, offset 30, macro_srf 22, retention 21, srf_power 17, wake 13 and reconnect 2 minutes). After it, the access deck at tt took 9.2 minutes for 64db68a and 9.0 for 9c0ebca side by side on the same machine with the same figures, so the rise against 80754bf is not the bias change. What else made this machine slower was not measured.
 
 ci_time stays in signoff/pending. The CPU-minutes of a run also depend on what runs beside it: the srf_power deck took about 43 minutes at tt beside five to seven other ngspice runs, and 21 minutes in CI, where it starts last and runs mostly alone.
