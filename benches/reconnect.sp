@@ -21,7 +21,9 @@ xbias ref_en en vclamp vdd vss hembi_bias
 
 * LINE LOAD
 * Sixteen drawn columns between accesses take 16.6 fF each from vclamp (extracted column at tt,
-* ramped line), and the run from the bias block to the first column is 10 fF.
+* ramped line), and the run from the bias block to the first column is 10 fF. The capacitor
+* stands in for the columns to keep the deck near 30 s a corner. A hand run of the whole macro
+* at tt, with the columns, closed the switch 0.7 ns later than this deck (doc/failures.md).
 cvclamp vclamp vss 276f
 
 .control

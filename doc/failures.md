@@ -51,11 +51,11 @@ With a common-gate clamp whose source moves by about half a volt each access, th
 
 ## Line switch reopened after a sleep
 
-The reconnect bench (bias block with en high, a first ref_en that sets primed, ref_en low for 1 us and high again, 0.05 ns maximum step, the line loaded by 276 fF) found the line switch never closed for good after the second ref_en on commit d15dca7. In 1.6 us the switch closed 0, 15, 0, 25 and 0 times at tt, ss_cold, ff_hot, sf_cold and fs_hot, the timer was emptied 18, 17, 17, 3 and 16 times, and the block drew 7.8, 5.8, 14.9, 6.4 and 7.9 uA over the last 500 ns, against about 5 uA with the line connected. vclamp floated on its own capacitance through every burst and after every self-refresh exit. vclamp_hold at its 20 ns maximum step had closed the switch after 137 to 187 ns (commit c281f3a), because that step never sees det's edge. macro_srf (25 ns) and srf_power (5 ns) take the same path at coarse steps and were not run again on the old block, and the benches that start from en meet only the first ref_en, which connects the line without the timer.
+The reconnect bench (bias block with en high, a first ref_en that sets primed, ref_en low for 1 us and high again, 0.05 ns maximum step, the line loaded by 276 fF) found the line switch never closed for good after the second ref_en on commit d15dca7. In 1.6 us the switch closed 0, 15, 0, 25 and 0 times at tt, ss_cold, ff_hot, sf_cold and fs_hot, the timer was emptied 18, 17, 17, 3 and 16 times, and the bench's supply (the block and two kit buffers) gave 7.8, 5.8, 14.9, 6.4 and 7.9 uA over the last 500 ns, against about 5 uA with the line connected. In the macro the line would then float on its own capacitance through every burst and after every self-refresh exit; the old block was not run in the macro here. vclamp_hold at its 20 ns maximum step had closed the switch after 137 to 187 ns (commit c281f3a), because that step never sees det's edge. macro_srf (25 ns) and srf_power (5 ns) take the same path at coarse steps and were not run again on the old block, and the benches that start from en meet only the first ref_en, which connects the line without the timer.
 
 - Cause: the start-up pull-up on det was one PMOS (W 0.42, L 16) with link on its gate. As link rose, the long channel's charge went into det, which has only a few femtofarads of its own, and lifted it to 1.45 V at tt for under a nanosecond, before link itself had passed half the supply. det turned on xtimen and emptied the timer, ready and link fell, and the timer started again, a loop of about 90 ns at tt. Each turn also kicked the multiplier, so vrep moved by 102 to 151 mV peak to peak at tt, ff_hot and fs_hot, and at the first wake after en the same edge drove det to 2.66, 2.79 and 2.40 V, above the supply.
 - Fix: link switches the pull-up through a minimum PMOS at the supply, and the long PMOS beside det has its gate tied to vss. The DC current is the same.
-- The same bench on commit 9c0ebca: one closing at every corner, after 143.8, 213.0, 115.8, 193.8 and 167.7 ns, against the 550 ns before the sequencer's row 0. The timer is still emptied once or twice while the multiplier rings after its kick. Over 32 crossings (ss, ff, sf and fs, 1.62 and 1.98 V, 0 and 70 C, passives low and high, a scratch configuration) the switch closed once in every run, after 102 to 214 ns, det stayed within 2 mV of the supply and vclamp 550 ns after ref_en was within 2.1 mV of its level at the end of the run. A hand run of the whole macro at tt (sixteen extracted columns, idle, ref_en through the macro's buffer, 0.1 ns maximum step) closed the switch once, after 144.5 ns, with vclamp within 1.2 mV of its level 550 ns after ref_en.
+- The same bench on commit 9c0ebca: one closing at every corner, after 143.8, 213.0, 115.8, 193.8 and 167.7 ns, against the 550 ns before the sequencer's row 0. The timer is still emptied once or twice while the multiplier rings after its kick. Over 32 crossings (ss, ff, sf and fs, 1.62 and 1.98 V, 0 and 70 C, passives low and high, a scratch configuration) the switch closed once in every run, after 102 to 214 ns, det stayed within 3 mV of the supply and vclamp 550 ns after ref_en was within 2.1 mV of its level at the end of the run. A hand run of the whole macro at tt (sixteen extracted columns, idle, ref_en through the macro's buffer, 0.1 ns maximum step) closed the switch once, after 144.5 ns, with vclamp within 1.2 mV of its level 550 ns after ref_en.
 - In the clean-clone CI run of 9c0ebca refstart reaches 90% of the reference current in 10.3 to 22.0 ns over the five corners, against 8.7 to 17.5 ns before, because link's edge no longer adds to the kick at a cold start. srf_power at tt is 2.031 uW (burst 179.3 pJ, bias 13.8 pJ), against 2.033 uW before, and every other row keeps its state, with read access moved by at most 0.06 ns and latch_decided by at most 0.02. bitline_match moved from 4.9, 4.4 and 6.1 mV to 3.0, 3.0 and 3.1 mV at ss_cold, sf_cold and fs_hot and stays listed.
 - sa_offset's 30 samples give a sigma of 9.22 mV and a mean of +8.3 mV, against 8.82 mV and +6.3 mV before. A run without mismatch gives +7.03 mV with either form of the bias block (hand copies of one sample's folder at tt, mismatch off), so the samples moved, not the circuit's systematic offset. The block's new device changes the order of the seeded mismatch draws, which would move every sample, but no run separated that.
 
